@@ -1,0 +1,37 @@
+timbre-exg input-referred noise
+*------------------------------------------------------------------------------
+* noise.sp  output noise spectrum and midband gain for the integrator
+*------------------------------------------------------------------------------
+* Writes onoise.dat (frequency, V/rtHz at OUTP - OUTN) and gain.txt (peak
+* differential gain, V/V) into the run folder; the post step integrates the
+* spectrum from 0.5 Hz to 1 kHz and divides by the gain.
+
+.include $ROOT/benches/inc/frontend.inc
+
+* normal mode, logic outputs low
+REN0   EN0    0      1k
+REN1   EN1    0      1k
+REN2   EN2    0      1k
+REN3   EN3    0      1k
+VTSTEP TSTEP  0      {vcm}
+
+VSIGP  ELP     BODY   dc 0 ac 0.5
+VSIGN  ELN     BODY   dc 0 ac 0.5 180
+
+VSUPPLY VSUP  0      {vdd}
+
+.options method=gear reltol=1e-4
+
+.control
+op
+ac dec 40 1m 1meg
+let gain = mag(v(outp) - v(outn))
+meas ac gain_peak max gain
+echo "$&gain_peak" > gain.txt
+
+noise v(outp,outn) VSIGP dec 40 0.1 100k
+setplot noise1
+wrdata onoise.dat onoise_spectrum
+echo "gain_vv = $&gain_peak"
+.endc
+.end

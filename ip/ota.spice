@@ -1,0 +1,108 @@
+*------------------------------------------------------------------------------
+* ota.spice  two-stage Miller OTA, low-1/f input pair
+*------------------------------------------------------------------------------
+* Pair operating point, one device of 800/4 um at 6 uA, from benches/pair_op.sp:
+*   corner    VSG      gm       sqrtsff(1k)   cgg      gate current
+*   tt        0.630 V  124 uS   11.8 nV/rtHz  6.52 pF  0 (hv, none modelled)
+*   ss_cold   0.717 V  133 uS   11.6 nV/rtHz  6.47 pF  0
+*   ff_hot    0.519 V  111 uS   12.1 nV/rtHz  6.58 pF  0
+
+.subckt ota VDD VSS XP XN OUTP OUTN FBP FBN VCMFB VPU IB_OTA
+
+*------------------------------------------------------------------------------
+* Bias distribution
+*------------------------------------------------------------------------------
+* 1 uA reference diode, two 4 um fingers; every PMOS source below is a
+* count of such fingers, wide enough to keep VSD near 0.1 V in weak inversion
+XMPB   IB_OTA IB_OTA VDD   VDD  sg13_lv_pmos w=8u   l=2u  ng=2
+* 1 uA copy into the load-bias diode stack
+XMPL   NL     IB_OTA VDD   VDD  sg13_lv_pmos w=8u   l=2u  ng=2
+* 1 uA copy into the follower-sink diode
+XMPF   NF     IB_OTA VDD   VDD  sg13_lv_pmos w=8u   l=2u  ng=2
+
+* load-bias diode, four 2 um fingers a device; the loads have 24 such
+* fingers, so each load sinks 6 uA by device count
+XMNL1  NL     NL     NL2   VSS  sg13_lv_nmos w=8u   l=10u ng=4
+XMNL2  NL2    NL     NL3   VSS  sg13_lv_nmos w=8u   l=10u ng=4
+XMNL3  NL3    NL     NL4   VSS  sg13_lv_nmos w=8u   l=10u ng=4
+XMNL4  NL4    NL     VSS   VSS  sg13_lv_nmos w=8u   l=10u ng=4
+
+* follower-sink diode, 1 uA; sinks take half its width
+XMNF   NF     NF     VSS   VSS  sg13_lv_nmos w=2u   l=4u  ng=1
+
+*------------------------------------------------------------------------------
+* First stage
+*------------------------------------------------------------------------------
+* fixed tail 8 uA; with the 4 uA control share it meets the loads'
+* 12 uA
+XMT    TAIL   IB_OTA VDD   VDD  sg13_lv_pmos w=64u  l=2u  ng=16
+* CM control tail, 4 uA at balance, four times VCMFB's diode in the cmfb.
+* Tail current is common to both sides, so its noise stays off the signal
+* and D1, D2 carry no control device.
+XMTC   TAIL   VCMFB  VDD   VDD  sg13_lv_pmos w=32u  l=2u  ng=8
+
+* input pair: thick oxide for zero gate current on XP/XN, 3,200 um2 a side
+* for flicker, weak inversion for gm/I; n-well on the common source
+XM1    D1     XP     TAIL  TAIL sg13_hv_pmos w=800u l=4u  ng=80
+XM2    D2     XN     TAIL  TAIL sg13_hv_pmos w=800u l=4u  ng=80
+
+* loads, 6 uA a side: stacks of four 10 um devices, L3 = 10 L1,
+* so the load term of the input-referred flicker vanishes
+XM3A   D1     NL     S3A   VSS  sg13_lv_nmos w=48u  l=10u ng=24
+XM3B   S3A    NL     S3B   VSS  sg13_lv_nmos w=48u  l=10u ng=24
+XM3C   S3B    NL     S3C   VSS  sg13_lv_nmos w=48u  l=10u ng=24
+XM3D   S3C    NL     VSS   VSS  sg13_lv_nmos w=48u  l=10u ng=24
+XM4A   D2     NL     S4A   VSS  sg13_lv_nmos w=48u  l=10u ng=24
+XM4B   S4A    NL     S4B   VSS  sg13_lv_nmos w=48u  l=10u ng=24
+XM4C   S4B    NL     S4C   VSS  sg13_lv_nmos w=48u  l=10u ng=24
+XM4D   S4C    NL     VSS   VSS  sg13_lv_nmos w=48u  l=10u ng=24
+
+* Latch release. With XP high (power-up, a CM step) the pair starves, the
+* fixed loads pull D1 and D2 low and both outputs rise to VDD, which FBP and
+* the pseudo-resistors would hold. The cmfb pulls VPU low once the output CM
+* is well above VCM, and these sources then outrun the fixed loads.
+XMU1   D1     VPU    VDD   VDD  sg13_lv_pmos w=2u   l=1u  ng=1
+XMU2   D2     VPU    VDD   VDD  sg13_lv_pmos w=2u   l=1u  ng=1
+
+*------------------------------------------------------------------------------
+* Second stage
+*------------------------------------------------------------------------------
+* D1 drives OUTN and D2 drives OUTP, so XP is the inverting input of OUTP
+* self-cascodes: the wide top device stays saturated over the narrow bottom
+* one, which lifts the output resistance and sets D1 near 0.55 V, clear of
+* the load stacks' saturation voltage
+XM6A   OUTN   D1     S6    VSS  sg13_lv_nmos w=8u   l=4u  ng=1
+XM6B   S6     D1     VSS   VSS  sg13_lv_nmos w=2u   l=4u  ng=1
+XM7A   OUTP   D2     S7    VSS  sg13_lv_nmos w=8u   l=4u  ng=1
+XM7B   S7     D2     VSS   VSS  sg13_lv_nmos w=2u   l=4u  ng=1
+* 4 uA sources
+XM8    OUTN   IB_OTA VDD   VDD  sg13_lv_pmos w=32u  l=2u  ng=8
+XM9    OUTP   IB_OTA VDD   VDD  sg13_lv_pmos w=32u  l=2u  ng=8
+
+* Miller compensation, 4 pF: sized for the CM loop, whose VCMFB pole sits
+* near 1 MHz; the nulling resistor is near 1/gm6
+XCC1   D1     ZN     cap_cmim w=51.6u l=51.6u
+XRZ1   ZN     OUTN   VSS    rppd w=0.5u l=100u
+XCC2   D2     ZP     cap_cmim w=51.6u l=51.6u
+XRZ2   ZP     OUTP   VSS    rppd w=0.5u l=100u
+
+*------------------------------------------------------------------------------
+* Level-shift followers
+*------------------------------------------------------------------------------
+* FBP, FBN sit near 0.3 V below the outputs at 0.5 uA
+XMS1   VDD    OUTP   FBP   VSS  sg13_lv_nmos w=1u   l=8u  ng=1
+XMS2   VDD    OUTN   FBN   VSS  sg13_lv_nmos w=1u   l=8u  ng=1
+XMK1   FBP    NF     VSS   VSS  sg13_lv_nmos w=1u   l=4u  ng=1
+XMK2   FBN    NF     VSS   VSS  sg13_lv_nmos w=1u   l=4u  ng=1
+
+*------------------------------------------------------------------------------
+* Estimated wire loads
+*------------------------------------------------------------------------------
+CW1    D1     VSS    30f
+CW2    D2     VSS    30f
+CWT    TAIL   VSS    50f
+CWO1   OUTP   VSS    20f
+CWO2   OUTN   VSS    20f
+CWV    VCMFB  VSS    20f
+
+.ends ota

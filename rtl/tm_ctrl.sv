@@ -1,0 +1,79 @@
+//------------------------------------------------------------------------------
+// tm_ctrl.sv  test-mode synchroniser, decode and sequencer
+//------------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+// Latency in CLK rising edges, counting as edge 1 the first edge that samples
+// the new pin level: enables that turn off fall on edge 3 and enables that turn
+// on rise on edge 4, so EN is final after 4 edges. After RST_N is released with
+// the pins static, EN reaches the decoded mode on edge 4. A pin that changes
+// close to an edge can be taken one edge later.
+module tm_ctrl (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       TM_SHORT,
+    input  logic       TM_INJ,
+    input  logic       TM_MON,
+    output logic [3:0] EN
+);
+
+    localparam int SHORT    = 0;
+    localparam int INJECT   = 1;
+    localparam int MON_CM   = 2;
+    localparam int MON_BIAS = 3;
+
+    logic [2:0] pins_meta;
+    logic [2:0] pins_sync;
+    logic [3:0] target;
+    logic [3:0] target_q;
+
+    // two-flop synchronisers
+    // Only pins_meta can go metastable at reset release, because every later
+    // flop samples its own reset value then, so RST_N needs no synchroniser.
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            pins_meta <= '0;
+            pins_sync <= '0;
+        end else begin
+            pins_meta <= {TM_MON, TM_INJ, TM_SHORT};
+            pins_sync <= pins_meta;
+        end
+    end
+
+    // mode decode
+    always_comb begin
+        target = '0;
+        case (pins_sync)
+            3'b000:         target = '0;
+            3'b001:         target[SHORT] = 1'b1;
+            3'b010, 3'b011: begin
+                target[SHORT]  = 1'b1;
+                target[INJECT] = 1'b1;
+            end
+            3'b100:         target[MON_CM] = 1'b1;
+            3'b101: begin
+                target[SHORT]  = 1'b1;
+                target[MON_CM] = 1'b1;
+            end
+            default: begin
+                target[SHORT]    = 1'b1;
+                target[MON_BIAS] = 1'b1;
+            end
+        endcase
+    end
+
+    // break before make
+    // An enable rises only after two successive samples of the decode ask for
+    // it, while one sample that drops it clears it, so every mode change
+    // clears its old enables one edge before it sets the new ones.
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            target_q <= '0;
+            EN       <= '0;
+        end else begin
+            target_q <= target;
+            EN       <= target & target_q;
+        end
+    end
+
+endmodule
