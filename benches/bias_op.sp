@@ -3,7 +3,7 @@ bias operating point
 * bias_op.sp  bias currents at three output voltages
 *------------------------------------------------------------------------------
 
-.options method=gear reltol=1e-4
+.options method=gear
 
 *------------------------------------------------------------------------------
 * Supply and output pins

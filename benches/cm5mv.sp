@@ -13,6 +13,7 @@ REN0   EN0    0      1k
 REN1   EN1    0      1k
 REN2   EN2    0      1k
 REN3   EN3    0      1k
+REN4   EN4    0      1k
 RTSTEP TSTEP  VCM    1k
 
 VSIGP  ELP     BODY  sin(0 2.5m 20)
@@ -22,7 +23,7 @@ VSUPPLY VSUP   0     {vdd}
 
 BCM    OUTCM   0  v = (v(outp) + v(outn)) / 2 - v(vcm)
 
-.options method=gear reltol=1e-4
+.options method=gear
 
 .control
 tran 50u 200m

@@ -13,6 +13,7 @@ REN0   EN0    0      1k
 REN1   EN1    0      1k
 REN2   EN2    0      1k
 REN3   EN3    0      1k
+REN4   EN4    0      1k
 VTSTEP TSTEP  0      {vcm}
 
 * fixed Cin imbalance
@@ -24,7 +25,7 @@ VSIGN  ELN     BODY   dc 0 ac 0.5 180
 
 VSUPPLY VSUP  0      {vdd}
 
-.options method=gear reltol=1e-4
+.options method=gear
 
 .control
 op

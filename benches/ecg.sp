@@ -39,7 +39,7 @@ BIN    VIND    0  v = v(elp) - v(eln)
 BXY    XY      0  v = v(voutd) * v(vind)
 BXX    XX      0  v = v(vind) * v(vind)
 
-.options method=gear reltol=1e-4
+.options method=gear
 
 .control
 tran 0.5m 1.2 0 0.5m

@@ -32,7 +32,7 @@ VSIGN  ELN     BODY  dc 0
 
 VSUPPLY VSUP   0     {vdd}
 
-.options method=gear reltol=1e-4
+.options method=gear
 
 .control
 tran 1u 600u

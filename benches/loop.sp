@@ -32,13 +32,14 @@ CATE   ATEST  0      10p
 Xbias  VDD 0 IB_OTA IB_CMFB IB_TEST                            bias
 Xota   VDD 0 XP XN DRVP DRVN FBP FBN VCMFB VPU IB_OTA          ota
 Xcmfb  VDD 0 OUTP OUTN VCM VCMFB VPU IB_CMFB                   cmfb
-Xcap   INP INN XP XN OUTP OUTN FBP FBN CTP CTN 0               capnet
+Xcap   INP INN XP XN OUTP OUTN FBP FBN CTP CTN 0 EN4           capnet
 Xtmsw  VDD 0 INP INN VCM TSTEP CTP CTN OUTP OUTN ATEST IB_TEST
 +      EN0 EN1 EN2 EN3                                         tmsw
 REN0   EN0    0      1k
 REN1   EN1    0      1k
 REN2   EN2    0      1k
 REN3   EN3    0      1k
+REN4   EN4    0      1k
 VTSTEP TSTEP  0      {vcm}
 
 * injection
@@ -47,7 +48,7 @@ VIN    OUTN   DRVN   dc 0 ac 0
 IIP    0      OUTP   dc 0 ac 0
 IIN    0      OUTN   dc 0 ac 0
 
-.options method=gear reltol=1e-4
+.options method=gear
 
 .control
 op

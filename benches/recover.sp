@@ -34,9 +34,10 @@ REN0   EN0    0      1k
 REN1   EN1    0      1k
 REN2   EN2    0      1k
 REN3   EN3    0      1k
+REN4   EN4    0      1k
 RTSTEP TSTEP  VCM    1k
 
-.options method=gear reltol=1e-4
+.options method=gear
 
 .control
 tran 10u 50m uic

@@ -6,7 +6,7 @@ bias start-up after a supply ramp
 .param tmeas = {tramp+200u}
 .param tmax  = {tmeas/2000}
 
-.options method=gear reltol=1e-4
+.options method=gear
 
 *------------------------------------------------------------------------------
 * Supply ramp

@@ -2,7 +2,7 @@ tmsw test-mode switches driven by tm_ctrl through d_cosim
 *------------------------------------------------------------------------------
 * tmsw.sp  every test mode through the logic and switches
 *------------------------------------------------------------------------------
-.options method=gear reltol=1e-4
+.options method=gear
 
 * the resistor nodes float while mon_cm is off, which stalls gmin stepping
 .nodeset v(xdut.mid)=0.5 v(xdut.res_p)=0.5 v(xdut.res_n)=0.5

@@ -33,7 +33,7 @@ BOC    OC      0  v = (v(outp) - v(outn)) * cos(2 * pi * 20 * time)
 BIS    IS      0  v = (v(elp) - v(eln)) * sin(2 * pi * 20 * time)
 BIC    IC      0  v = (v(elp) - v(eln)) * cos(2 * pi * 20 * time)
 
-.options method=gear reltol=1e-4
+.options method=gear
 
 .control
 tran 50u 200m

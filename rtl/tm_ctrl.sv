@@ -8,13 +8,18 @@
 // on rise on edge 4, so EN is final after 4 edges. After RST_N is released with
 // the pins static, EN reaches the decoded mode on edge 4. A pin that changes
 // close to an edge can be taken one edge later.
+//
+// EN[4] is SETTLE, which ties the summing nodes to the feedback nodes. RST_N
+// low sets it without CLK, and it clears on edge 4 after RST_N is released,
+// the same edge on which EN reaches the decoded mode. A host that stops CLK
+// gives at least 4 edges after a pin change or a reset release.
 module tm_ctrl (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       TM_SHORT,
     input  logic       TM_INJ,
     input  logic       TM_MON,
-    output logic [3:0] EN
+    output logic [4:0] EN
 );
 
     localparam int SHORT    = 0;
@@ -26,6 +31,7 @@ module tm_ctrl (
     logic [2:0] pins_sync;
     logic [3:0] target;
     logic [3:0] target_q;
+    logic [1:0] settle_cnt;
 
     // two-flop synchronisers
     // Only pins_meta can go metastable at reset release, because every later
@@ -69,10 +75,25 @@ module tm_ctrl (
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             target_q <= '0;
-            EN       <= '0;
+            EN[3:0]  <= '0;
         end else begin
             target_q <= target;
-            EN       <= target & target_q;
+            EN[3:0]  <= target & target_q;
+        end
+    end
+
+    // settle after reset
+    // The counter counts edges 1 to 3 after release and SETTLE falls on edge
+    // 4. At release the first edge can be missed; only bit 0 changes on it,
+    // so SETTLE then falls one edge later, never earlier.
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            settle_cnt <= '0;
+            EN[4]      <= 1'b1;
+        end else begin
+            if (settle_cnt != 2'd3)
+                settle_cnt <= settle_cnt + 2'd1;
+            EN[4] <= (settle_cnt != 2'd3);
         end
     end
 

@@ -4,10 +4,10 @@
 `timescale 1ns/1ps
 
 // d_cosim lists vector bits most significant first:
-// [TM_MON TM_INJ TM_SHORT RST_N CLK] [EN3 EN2 EN1 EN0]
+// [TM_MON TM_INJ TM_SHORT RST_N CLK] [EN4 EN3 EN2 EN1 EN0]
 module tm_ctrl_cosim (
     input  logic [4:0] IN,
-    output logic [3:0] OUT
+    output logic [4:0] OUT
 );
 
     tm_ctrl core (

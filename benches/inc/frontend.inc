@@ -2,7 +2,7 @@
 * frontend.inc  supply, electrodes, ADC load around the macro
 *------------------------------------------------------------------------------
 * The deck drives ELP and ELN (the electrode sources, referred to BODY), the
-* EN0 to EN3 lines, TSTEP, and the supply node VSUP.
+* EN0 to EN4 lines, TSTEP, and the supply node VSUP.
 
 .include $ROOT/ip/timbre_afe.spice
 
@@ -27,4 +27,4 @@ XADCN  OUTN   0      cap_cmim w=36.5u l=36.5u
 RATE   ATEST  0      10meg
 CATE   ATEST  0      10p
 
-XDUT   VDD 0 INP INN OUTP OUTN VCM TSTEP ATEST EN0 EN1 EN2 EN3 timbre_afe
+XDUT   VDD 0 INP INN OUTP OUTN VCM TSTEP ATEST EN0 EN1 EN2 EN3 EN4 timbre_afe

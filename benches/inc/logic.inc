@@ -2,7 +2,7 @@
 * logic.inc  tm_ctrl through d_cosim, pins with real edges
 *------------------------------------------------------------------------------
 * The deck drives CLK_S, RST_S, SHORT_S, INJ_S and MON_S. Each pin is fed
-* through 1 kOhm into 100 fF. EN0 to EN3 leave through dac_bridge with 2 ns
+* through 1 kOhm into 100 fF. EN0 to EN4 leave through dac_bridge with 2 ns
 * edges into the switch drivers of tmsw.
 
 RCLK   CLK_S   CLK      1k
@@ -23,5 +23,5 @@ CMON   TM_MON  0        100f
 .model tm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/tm_ctrl_cosim.vvp"]
 
 ATMRX  [TM_MON TM_INJ TM_SHORT RST_N CLK] [DMON DINJ DSHORT DRST DCLK] tm_rx
-ATMCTL [DMON DINJ DSHORT DRST DCLK]       [DEN3 DEN2 DEN1 DEN0]        tm_logic
-ATMTX  [DEN3 DEN2 DEN1 DEN0]              [EN3 EN2 EN1 EN0]            tm_tx
+ATMCTL [DMON DINJ DSHORT DRST DCLK]       [DEN4 DEN3 DEN2 DEN1 DEN0]   tm_logic
+ATMTX  [DEN4 DEN3 DEN2 DEN1 DEN0]         [EN4 EN3 EN2 EN1 EN0]        tm_tx
