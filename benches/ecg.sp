@@ -2,10 +2,10 @@ timbre-exg ECG-like record on transistors
 *------------------------------------------------------------------------------
 * ecg.sp  reset, then 1.2 s of an ECG-like record with CLK stopped
 *------------------------------------------------------------------------------
-* The record starts from the settled operating point, which power-up reaches
-* only after the summing nodes have settled through the pseudo-resistors.
-* RST_N is held low at the start with CLK stopped, released at 20 us, and
-* six CLK edges follow; CLK then stays low for the whole record. The gain is
+* The run starts with every node at 0 V and the supply ramping to {vdd} over
+* 1 ms. RST_N is held low through the ramp with CLK stopped, released at 2 ms,
+* and six CLK edges follow; SETTLE, set by the reset, holds the summing nodes
+* at the feedback nodes until the fourth. CLK then stays low for the record. The gain is
 * the least-squares slope of the differential output against the
 * differential electrode voltage over 0.2 s to 1.2 s, means removed.
 
@@ -13,11 +13,13 @@ timbre-exg ECG-like record on transistors
 .include $ROOT/benches/inc/logic.inc
 
 * logic: reset with CLK stopped, release, six CLK edges, test pins low
-VRST   RST_S   0  pwl(0 0 20u 0 20.005u {vdd})
-VCLK   CLK_S   0  pwl(0 0 30u 0 30.005u {vdd} 35u {vdd} 35.005u 0 40u 0 40.005u {vdd}
-+                     45u {vdd} 45.005u 0 50u 0 50.005u {vdd} 55u {vdd} 55.005u 0
-+                     60u 0 60.005u {vdd} 65u {vdd} 65.005u 0 70u 0 70.005u {vdd}
-+                     75u {vdd} 75.005u 0 80u 0 80.005u {vdd} 85u {vdd} 85.005u 0)
+VRST   RST_S   0  pwl(0 0 2m 0 2.000005m {vdd})
+VCLK   CLK_S   0  pwl(0 0 2.01m 0 2.010005m {vdd} 2.015m {vdd} 2.015005m 0
++                     2.02m 0 2.020005m {vdd} 2.025m {vdd} 2.025005m 0
++                     2.03m 0 2.030005m {vdd} 2.035m {vdd} 2.035005m 0
++                     2.04m 0 2.040005m {vdd} 2.045m {vdd} 2.045005m 0
++                     2.05m 0 2.050005m {vdd} 2.055m {vdd} 2.055005m 0
++                     2.06m 0 2.060005m {vdd} 2.065m {vdd} 2.065005m 0)
 VSHORT SHORT_S 0  0
 VINJ   INJ_S   0  0
 VMON   MON_S   0  0
@@ -31,7 +33,7 @@ RTSTEP TSTEP   VCM 1k
 AECGP  %vd([ELP BODY]) ecg_half
 AECGN  %vd([ELN BODY]) ecg_halfn
 
-VSUPPLY VSUP   0     {vdd}
+VSUPPLY VSUP   0     pwl(0 0 1m {vdd})
 
 * fit sums
 BOUT   VOUTD   0  v = v(outp) - v(outn)
@@ -39,10 +41,10 @@ BIN    VIND    0  v = v(elp) - v(eln)
 BXY    XY      0  v = v(voutd) * v(vind)
 BXX    XX      0  v = v(vind) * v(vind)
 
-.options method=gear
+.options method=gear reltol=1e-4
 
 .control
-tran 0.5m 1.2 0 0.5m
+tran 0.5m 1.2 0 0.5m uic
 meas tran sy  integ v(voutd) from=0.2 to=1.2
 meas tran sx  integ v(vind)  from=0.2 to=1.2
 meas tran sxy integ v(xy)    from=0.2 to=1.2

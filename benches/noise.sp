@@ -29,10 +29,10 @@ ac dec 40 1m 1meg
 let gain = mag(v(outp) - v(outn))
 meas ac gain_peak max gain
 echo "$&gain_peak" > gain.txt
+echo "gain_vv = $&gain_peak"
 
 noise v(outp,outn) VSIGP dec 40 0.1 100k
 setplot noise1
 wrdata onoise.dat onoise_spectrum
-echo "gain_vv = $&gain_peak"
 .endc
 .end

@@ -3,8 +3,10 @@ timbre-exg power-up recovery with the body and VCM ramping
 * recover.sp  power-up from all nodes at 0 V, outputs back at VCM
 *------------------------------------------------------------------------------
 * Supply, VCM reference and body ramp together over 1 ms from an all-zero
-* state, so Cin lifts XP and XN with the body. The figure is the worst
-* distance of either output from VCM over the last 5 ms of a 50 ms run.
+* state, so Cin lifts XP and XN with the body. The host holds RST_N low
+* through the ramp, releases it at 2 ms and gives six CLK edges; SETTLE holds
+* the summing nodes at the feedback nodes until the fourth. The figure is the
+* worst distance of either output from VCM over the last 5 ms of a 50 ms run.
 
 .include $ROOT/ip/timbre_afe.spice
 
@@ -27,14 +29,21 @@ XADCN  OUTN   0      cap_cmim w=36.5u l=36.5u
 RATE   ATEST  0      10meg
 CATE   ATEST  0      10p
 
-XDUT   VDD 0 INP INN OUTP OUTN VCM TSTEP ATEST EN0 EN1 EN2 EN3 timbre_afe
+XDUT   VDD 0 INP INN OUTP OUTN VCM TSTEP ATEST EN0 EN1 EN2 EN3 EN4 timbre_afe
 
-* normal mode, logic outputs low
-REN0   EN0    0      1k
-REN1   EN1    0      1k
-REN2   EN2    0      1k
-REN3   EN3    0      1k
-REN4   EN4    0      1k
+.include $ROOT/benches/inc/logic.inc
+
+* logic: reset through the ramp, release at 2 ms, six CLK edges, pins low
+VRST   RST_S   0  pwl(0 0 2m 0 2.000005m {vdd})
+VCLK   CLK_S   0  pwl(0 0 2.01m 0 2.010005m {vdd} 2.015m {vdd} 2.015005m 0
++                     2.02m 0 2.020005m {vdd} 2.025m {vdd} 2.025005m 0
++                     2.03m 0 2.030005m {vdd} 2.035m {vdd} 2.035005m 0
++                     2.04m 0 2.040005m {vdd} 2.045m {vdd} 2.045005m 0
++                     2.05m 0 2.050005m {vdd} 2.055m {vdd} 2.055005m 0
++                     2.06m 0 2.060005m {vdd} 2.065m {vdd} 2.065005m 0)
+VSHORT SHORT_S 0  0
+VINJ   INJ_S   0  0
+VMON   MON_S   0  0
 RTSTEP TSTEP  VCM    1k
 
 .options method=gear
