@@ -5,39 +5,70 @@ timbre-exg common-mode rejection at 50 Hz
 * The imbalance is 20 fF (0.05 % of Cin) added beside the INP side's Cin,
 * reaching the summing node by its flattened name. Mismatch samples come
 * from the kit's mismatch models.
+*
+* The run is a transient: a 2 mVpp differential sine at 20 Hz and 100 mVpp
+* of common mode at 50 Hz on both electrodes, as in tran.sp. The logic is reset at
+* the start, so the operating point is found with SETTLE holding the summing
+* nodes; ngspice's DC solution of a summing node held only by the
+* pseudo-resistors fails in a few mismatch samples (doc/failures.rst). Over
+* 100 ms to 200 ms (two periods of 20 Hz, five of 50 Hz) the differential
+* output is correlated with each frequency: the 20 Hz part over the
+* differential input is the differential gain, the 50 Hz part over the electrode common-mode
+* swing the common-mode to differential gain, and CMRR is their ratio.
 
 .include $ROOT/benches/inc/frontend.inc
+.include $ROOT/benches/inc/logic.inc
 
-* normal mode, logic outputs low
-REN0   EN0    0      1k
-REN1   EN1    0      1k
-REN2   EN2    0      1k
-REN3   EN3    0      1k
-REN4   EN4    0      1k
-VTSTEP TSTEP  0      {vcm}
+* logic: reset, six CLK edges after release, test pins low
+VRST   RST_S   0  pwl(0 0 20u 0 20.005u {vdd})
+VCLK   CLK_S   0  pwl(0 0 30u 0 30.005u {vdd} 35u {vdd} 35.005u 0 40u 0 40.005u {vdd}
++                     45u {vdd} 45.005u 0 50u 0 50.005u {vdd} 55u {vdd} 55.005u 0
++                     60u 0 60.005u {vdd} 65u {vdd} 65.005u 0 70u 0 70.005u {vdd}
++                     75u {vdd} 75.005u 0 80u 0 80.005u {vdd} 85u {vdd} 85.005u 0)
+VSHORT SHORT_S 0  0
+VINJ   INJ_S   0  0
+VMON   MON_S   0  0
+RTSTEP TSTEP   VCM 1k
+
+* electrode sources: CM interference shared, signal split between the sides
+VCMI   CMI     BODY  sin(0 50m 50)
+VSIGP  ELP      CMI   sin(0 0.5m 20)
+VSIGN  ELN      CMI   sin(0 -0.5m 20)
 
 * fixed Cin imbalance
 CIMB   INP    xdut.xp 20f
 
-* electrode sources for DM; the body source (VBODY) carries the CM
-VSIGP  ELP     BODY   dc 0 ac 0.5
-VSIGN  ELN     BODY   dc 0 ac 0.5 180
+VSUPPLY VSUP   0     {vdd}
 
-VSUPPLY VSUP  0      {vdd}
+* correlation products
+BOS    OS      0  v = (v(outp) - v(outn)) * sin(2 * pi * 20 * time)
+BOC    OC      0  v = (v(outp) - v(outn)) * cos(2 * pi * 20 * time)
+BIS    IS      0  v = (v(elp) - v(eln)) * sin(2 * pi * 20 * time)
+BIC    IC      0  v = (v(elp) - v(eln)) * cos(2 * pi * 20 * time)
+BCS    CS      0  v = (v(outp) - v(outn)) * sin(2 * pi * 50 * time)
+BCC    CC      0  v = (v(outp) - v(outn)) * cos(2 * pi * 50 * time)
+BBS    BS      0  v = v(cmi) * sin(2 * pi * 50 * time)
+BBC    BC      0  v = v(cmi) * cos(2 * pi * 50 * time)
 
 .options method=gear
 
 .control
-op
-ac lin 1 50 50
-let adm = mag(v(outp) - v(outn))
-alter @vsigp[acmag] = 0
-alter @vsign[acmag] = 0
-alter @vbody[acmag] = 1
-ac lin 1 50 50
-let acm = mag(v(outp) - v(outn))
-let cmrr = db(ac1.adm / acm)
-let cmrr_db = cmrr
+tran 50u 200m
+meas tran os integ v(os) from=100m to=200m
+meas tran oc integ v(oc) from=100m to=200m
+meas tran is integ v(is) from=100m to=200m
+meas tran ic integ v(ic) from=100m to=200m
+meas tran cs integ v(cs) from=100m to=200m
+meas tran cc integ v(cc) from=100m to=200m
+meas tran bs integ v(bs) from=100m to=200m
+meas tran bc integ v(bc) from=100m to=200m
+let adm = sqrt(os^2 + oc^2) / sqrt(is^2 + ic^2)
+let acm = sqrt(cs^2 + cc^2) / sqrt(bs^2 + bc^2)
+let cmrr_db = db(adm / acm)
+let adm_db = db(adm)
+let acm_db = db(acm)
+echo "adm_db = $&adm_db"
+echo "acm_db = $&acm_db"
 echo "cmrr_db = $&cmrr_db"
 .endc
 .end

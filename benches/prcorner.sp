@@ -7,8 +7,7 @@ prcorner: pseudo-resistor and Cfb high-pass corner
 * rest levels
 *------------------------------------------------------------------------------
 * XP is held at rest as the OTA's virtual ground holds it, and VX reads the
-* current of each branch. Left floating, XP's operating point is lost below
-* double precision next to the kit's 55 mOhm plate resistors.
+* current of each branch. SETTLE is low, as in normal mode.
 VX    XP    0     dc 0.2
 VFB   FBP   0     dc 0.2 ac 1
 VOUT  OUTP  0     dc {vcm} ac 0
@@ -20,25 +19,17 @@ VINN  INN   0     dc {vcm}
 VOUN  OUTN  0     dc {vcm}
 VTSN  CTN   0     dc {vcm}
 
-XDUT  INP INN XP XN OUTP OUTN FBP FBN CTP CTN 0 capnet
+XDUT  INP INN XP XN OUTP OUTN FBP FBN CTP CTN 0 SET capnet
+VSET  SET   0     dc 0
 
-* Newton does not converge on the string at ss_cold. There ngspice falls back
-* to a transient operating point, which reaches rest only with this gmin.
-.options gmin=1e-21
-
-* The string's nodes start at rest, to avoid a failed operating point when
-* each element conducts only femtoamperes.
-.nodeset v(XDUT.XPRP.M1)=0.2 v(XDUT.XPRP.M2)=0.2 v(XDUT.XPRP.M3)=0.2
-+ v(XDUT.XPRP.M4)=0.2 v(XDUT.XPRP.M5)=0.2 v(XDUT.XPRP.M6)=0.2
-+ v(XDUT.XPRP.N1)=0.2 v(XDUT.XPRP.N2)=0.2 v(XDUT.XPRP.N3)=0.2
-+ v(XDUT.XPRP.N4)=0.2 v(XDUT.XPRP.N5)=0.2
+.options method=gear
 
 .control
 op
-let rest_v = v(XDUT.XPRP.N3)
+let rest_v = v(XP)
 if abs(rest_v - 0.2) < 1e-3
 
-* admittance of the string, then of Cfb
+* admittance of the pseudo-resistor, then of Cfb
 ac dec 50 1e-6 1e3
 let string = i(VX)
 alter @VFB[acmag] = 0
@@ -63,7 +54,7 @@ else
 end
 
 else
-  echo "prcorner: string not at rest"
+  echo "prcorner: summing node not at rest"
 end
 .endc
 .end

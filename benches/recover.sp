@@ -46,7 +46,7 @@ VINJ   INJ_S   0  0
 VMON   MON_S   0  0
 RTSTEP TSTEP  VCM    1k
 
-.options method=gear
+.options method=gear reltol=1e-4
 
 .control
 tran 10u 50m uic

@@ -68,8 +68,11 @@ Cclk     clk      0         100f
 .model logic  d_cosim simulation="ivlng" sim_args=["$ROOT/build/tm_ctrl_cosim.vvp"]
 
 Arx   [tm_mon tm_inj tm_short rst_n clk]  [d_mon d_inj d_short d_rst d_clk]  rx
-Actl  [d_mon d_inj d_short d_rst d_clk]   [d_en3 d_en2 d_en1 d_en0]          logic
-Atx   [d_en3 d_en2 d_en1 d_en0]           [en3 en2 en1 en0]                  tx
+Actl  [d_mon d_inj d_short d_rst d_clk]   [d_en4 d_en3 d_en2 d_en1 d_en0]    logic
+Atx   [d_en4 d_en3 d_en2 d_en1 d_en0]     [en4 en3 en2 en1 en0]              tx
+* SETTLE goes to the capacitor network, not to tmsw; here it drives a gate's
+* worth of load
+Cen4  en4   0   1f
 
 *------------------------------------------------------------------------------
 * switches under test

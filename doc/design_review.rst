@@ -1,0 +1,126 @@
+Design review
+=============
+
+The project's review table. Part A holds the nine faults that a review of the
+plan found before the first netlist; the architecture already carried their
+fixes. Part B holds the cases of a second reading of the plan, each checked
+here by the shortest run that shows it. "Covered by" names the row and bench;
+the figures are from ``signoff run signoff/timbre.toml`` (``make test``) of
+2026-12-25 on the schematic, worst over tt, ss_cold and ff_hot unless stated.
+
+A. Faults of the plan
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A thin-oxide input pair of the needed area draws tens of picoamperes of
+       gate current into XP/XN; through the pseudo-resistor that moves fHP,
+       shifts XP and adds shot noise.
+     - high
+     - sg13_hv_pmos input pair (no modelled gate current); DC feedback from
+       FBP/FBN, below the outputs, so XP/XN rest near 0.15 to 0.2 V.
+     - row leakage (4.9e-4 pA worst, ff_hot; the thin device prints 308 pA at
+       tt in the same bench); ac.hp_hz; noise.
+   * - 2
+     - The VCMFB pole, loaded by the long loads, ruins the CM phase margin.
+     - high
+     - VCMFB drives only a control tail (XMTC, a third of the tail current)
+       under the input pair; the main loads take a fixed bias; the DDA output
+       is a diode.
+     - row pm_cm: 70.9 deg worst (ff_hot).
+   * - 3
+     - Noise does not close at ff_hot with the first sizes.
+     - high
+     - Cin 40 pF, Cfb 400 fF, hv pair of 800/4 um, fHP at most 0.05 Hz at tt.
+     - row noise: 2.52 uVrms worst (ff_hot); pr_corner 0.011 Hz at tt. The
+       extracted core is not drawn yet (pending).
+   * - 4
+     - Midband gain read at one low frequency misses when fHP is high.
+     - high
+     - gain is the peak of the closed-loop gain; fHP kept low.
+     - row gain: 39.81 to 39.87 dB.
+   * - 5
+     - The injection row has no margin against loop-gain error.
+     - medium
+     - open-loop target 82 dB; parasitic across Cfb 2 fF (0.04 dB); step read
+       100 us after the edge with the droop corrected.
+     - rows inject (-0.19 dB worst) and ota_gain (82.86 dB worst).
+   * - 6
+     - A running CLK makes the long records too slow for CI.
+     - medium
+     - CLK stops after the reset burst in tran, cmrr and ecg.
+     - bench CPU times and the CI time in README.md.
+   * - 7
+     - The CM monitor's resistors load the outputs in normal mode.
+     - high
+     - each resistor switched at its output end; midpoint to ATEST through a
+       third gate.
+     - rows ota_gain and gain in normal mode; atest_cm 0.500 V.
+   * - 8
+     - The DDA's linear range is far below the output swing.
+     - medium
+     - rppd degeneration (400 kOhm on 0.5 uA tails).
+     - row cm_5mv: 1.35 mV at tt but 100.2 mV at ss_cold, unmet and pending.
+       The input range over which the output CM stays within 30 mV at
+       ss_cold is not measured yet.
+   * - 9
+     - Tail headroom at slow MOS, 0 C, 1.08 V with 100 mVpp CM interference.
+     - medium
+     - pair gates near 0.15 V at ss_cold.
+     - row function (tran with 100 mVpp of 50 Hz CM): 39.78 to 39.87 dB.
+       The crossing runs (slow MOS with fast rppd) are not run yet.
+
+B. Cases of the second reading
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - case
+     - run and result
+     - state
+   * - 1
+     - At ss_cold power-up Cin lifts XP/XN, the pair starves and both
+       outputs latch at VDD; the CMFB's control share cannot release them.
+     - recover.sp without a reset (first version, tt) ended with both
+       outputs 48.5 mV above VCM at 50 ms, not at VDD. With the
+       reset held through the ramp: recover row, 27.1 mV worst (ff_hot).
+     - Fixed: the CMFB's high-CM detector drives pull-ups on both first-stage
+       outputs (VPU), and SETTLE holds XP/XN during the reset. The CM-step
+       case on the body is not run yet.
+   * - 2
+     - The summing nodes recover through the pseudo-resistors far more slowly
+       than fHP suggests, since R must charge the whole 49 pF.
+     - recover.sp without a reset at tt: the outputs were still 48.5 mV
+       above VCM at 50 ms. With SETTLE held by the reset: recover row,
+       1.2 mV at tt, 27.1 mV worst (ff_hot).
+     - Fixed for power-up and for any overload that the host follows by a
+       reset: SETTLE (EN4) ties XP/XN to FBP/FBN through a thick-oxide
+       switch until CLK edge 4 after RST_N rises. Recovery after an overload
+       without a reset is not simulated; the datasheet states the reset rule.
+   * - 3
+     - A tester resting TSTEP at 0 V saturates the amplifier when TM_INJ is
+       asserted, and a bench resting it at VCM hides this.
+     - inject.sp at tstep_offset = -25 mV and +25 mV: row inject_rest,
+       -0.19 dB worst.
+     - Fixed by a port rule: TSTEP rests at VCM within 25 mV from before
+       TM_INJ is asserted until it is released (README.md, datasheet).
+   * - 4
+     - CLK may stop before a mode change or a reset has taken effect; a
+       synchronous reset would need CLK.
+     - tests/rtl/tm_ctrl_tb.sv in Icarus: reset with CLK never toggled gives
+       normal mode and SETTLE; a mode change with exactly 4 edges is final;
+       3 edges are not. failures = 0.
+     - Fixed: RST_N clears EN asynchronously; the rule of 4 CLK edges after a
+       pin change or a reset release is stated in rtl/tm_ctrl.sv and the
+       datasheet.

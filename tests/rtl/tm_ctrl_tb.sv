@@ -1,0 +1,92 @@
+//------------------------------------------------------------------------------
+// tm_ctrl_tb.sv  reset without CLK, and mode changes with exactly 4 edges
+//------------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+// Self-checking: prints one line per check and "failures = N" at the end;
+// an unknown EN bit counts as a failure.
+module tm_ctrl_tb;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       tm_short = 1'b0;
+    logic       tm_inj = 1'b0;
+    logic       tm_mon = 1'b0;
+    logic [4:0] en;
+    int         failures = 0;
+
+    tm_ctrl dut (
+        .CLK      (clk),
+        .RST_N    (rst_n),
+        .TM_SHORT (tm_short),
+        .TM_INJ   (tm_inj),
+        .TM_MON   (tm_mon),
+        .EN       (en)
+    );
+
+    task automatic edges(input int count);
+        repeat (count) begin
+            #50 clk = 1'b1;
+            #50 clk = 1'b0;
+        end
+    endtask
+
+    task automatic expect_en(input logic [4:0] want, input string what);
+        if ($isunknown(en) || en !== want) begin
+            failures++;
+            $display("FAIL %s: EN = %b, expected %b", what, en, want);
+        end else begin
+            $display("ok   %s: EN = %b", what, en);
+        end
+    endtask
+
+    initial begin
+        // power-up with CLK stopped: RST_N goes from unknown to low, and
+        // gives normal mode and SETTLE with no clock edge at all
+        #1 rst_n = 1'b0;
+        #10 expect_en(5'b10000, "reset, CLK never toggled");
+
+        // release, then exactly 4 edges: SETTLE off, normal mode
+        #10 rst_n = 1'b1;
+        #100 edges(3);
+        expect_en(5'b10000, "3 edges after release");
+        edges(1);
+        expect_en(5'b00000, "4 edges after release");
+
+        // short mode with exactly 4 edges, then CLK stops
+        tm_short = 1'b1;
+        #100 edges(4);
+        expect_en(5'b00001, "short after 4 edges");
+        #1000 expect_en(5'b00001, "short held with CLK stopped");
+
+        // leave short mode with exactly 4 edges
+        tm_short = 1'b0;
+        #100 edges(3);
+        expect_en(5'b00000, "short cleared by edge 3");
+        edges(1);
+        expect_en(5'b00000, "normal after 4 edges");
+
+        // inject: short and inject set together on edge 4
+        tm_inj = 1'b1;
+        #100 edges(4);
+        expect_en(5'b00011, "inject after 4 edges");
+
+        // inject to monitor CM: old enables clear one edge before new set
+        tm_inj = 1'b0;
+        tm_mon = 1'b1;
+        #100 edges(3);
+        expect_en(5'b00000, "break before make on edge 3");
+        edges(1);
+        expect_en(5'b00100, "monitor CM after 4 edges");
+
+        // reset with CLK stopped clears the mode and sets SETTLE at once
+        #100 rst_n = 1'b0;
+        #10 expect_en(5'b10000, "reset with CLK stopped");
+        #100 rst_n = 1'b1;
+        tm_mon = 1'b0;
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
