@@ -22,6 +22,13 @@ supply current                    32.6 uA             tt
 phase margin, DM / CM             90.3 / 70.9 deg     worst, ff_hot
 ================================  ==================  =========================
 
+Power-up: with RST_N held low through a 1 ms supply ramp and released at
+2 ms, both outputs are within 1.2 mV (tt), 22.6 mV (ss_cold) and 27.1 mV
+(ff_hot) of VCM at 50 ms (row recover). The settle switches tie each summing
+node to its feedback node through about 0.1 MOhm while SETTLE is high, so the
+summing nodes settle during the reset itself. Recovery from a body CM step
+and from an overload without a reset are not simulated yet.
+
 The output CM stays within 30 mV of VCM for a 5 mV-peak input at tt
 (1.35 mV) but not at ss_cold (100.2 mV); the input range that holds it at
 ss_cold is not measured yet. Area is not given: nothing is drawn yet.

@@ -100,7 +100,7 @@ signoff notes this, and the figures of those runs lie inside the others'.
 - `make tt` runs every bench once at the typical corner through
   `signoff sim` and prints each bench's CPU time.
 - `make test` is the test command that CI runs: the Tcl tests of the noise
-  integrator, the logic's reset and edge-count test in Icarus, then
+  integrator and of the noise bench's post script, the logic's reset and edge-count test in Icarus, then
   `signoff run` on every configuration in signoff/, then signoff/pending.
 
 The project needs the machine's `signoff` command (read `signoff help`);
