@@ -38,7 +38,7 @@ netlists:
 	cmp $(BUILD)/capnet.spice ip/capnet.spice
 
 tt: logic
-	@for b in $(BENCHES) pair_op; do \
+	@for b in $(BENCHES) pair_op settle_sw; do \
 	    echo "== $$b"; \
 	    TIMEFORMAT="cpu $$b: %U s user, %S s sys, %R s wall"; \
 	    time signoff sim signoff/timbre.toml $$b --corner tt || exit 1; \

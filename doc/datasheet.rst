@@ -25,7 +25,7 @@ phase margin, DM / CM             90.3 / 70.9 deg     worst, ff_hot
 Power-up: with RST_N held low through a 1 ms supply ramp and released at
 2 ms, both outputs are within 1.2 mV (tt), 22.6 mV (ss_cold) and 27.1 mV
 (ff_hot) of VCM at 50 ms (row recover). The settle switches tie each summing
-node to its feedback node through about 0.1 MOhm while SETTLE is high, so the
+node to its feedback node through 17 to 54 kOhm while SETTLE is high, so the
 summing nodes settle during the reset itself. Recovery from a body CM step
 and from an overload without a reset are not simulated yet.
 

@@ -46,16 +46,19 @@ puts $file ""
 puts $file ".subckt capnet_pr XP FBP VSS SETTLE"
 puts $file "* Two thick-oxide diodes in anti-parallel, both with their gate and drain"
 puts $file "* on FBP: the PMOS (well on FBP) conducts when XP is above FBP, the NMOS"
-puts $file "* when XP is below it. At rest both sit at VGS = 0, about 40 TOhm at tt."
+puts $file "* when XP is below it. At rest both sit at VGS = 0: 36 TOhm at tt, fHP"
+puts $file "* 0.011 Hz with Cfb (benches/prcorner.sp)."
 puts $file "* XP meets only source and drain terminals: no gate and no well floats"
 puts $file "* on the summing node, and a thick oxide draws no tunnelling current."
 puts $file [format "X%-9s %-6s %-6s %-6s %-6s sg13_hv_pmos w=%s l=%s ng=1" \
     DP FBP FBP XP FBP $pr_w $pr_l]
 puts $file [format "X%-9s %-6s %-6s %-6s %-6s sg13_hv_nmos w=%s l=%s ng=1" \
     DN FBP FBP XP VSS $pr_w $pr_l]
-puts $file "* settle switch: SETTLE high ties XP to FBP through about 0.1 MOhm, so"
-puts $file "* the summing node settles in microseconds after power-up or overload;"
-puts $file "* minimum size keeps its charge injection near 0.1 fC on 49 pF."
+puts $file "* settle switch: SETTLE high ties XP to FBP through 17 to 54 kOhm (ff_hot"
+puts $file "* to ss_cold), so the summing node settles in microseconds after power-up"
+puts $file "* or overload; minimum size keeps its channel charge, estimated from the"
+puts $file "* gate area, under 1 fC, under"
+puts $file "* 20 uV on the summing node's 49 pF. On-resistance from benches/settle_sw.sp."
 puts $file [format "X%-9s %-6s %-6s %-6s %-6s sg13_hv_nmos w=%s l=%s ng=1" \
     SW XP SETTLE FBP VSS $sw_w $sw_l]
 puts $file ".ends capnet_pr"
