@@ -19,7 +19,7 @@ RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: logic netlists
 
-logic: $(BUILD)/tm_ctrl_cosim.vvp
+logic: $(BUILD)/tm_ctrl_cosim.vvp $(BUILD)/tm_ctrl_tb.vvp
 
 $(BUILD)/tm_ctrl_cosim.vvp: rtl/tm_ctrl.sv rtl/tm_ctrl_cosim.sv
 	@mkdir -p $(BUILD)

@@ -118,9 +118,9 @@ B. Cases of the second reading
    * - 4
      - CLK may stop before a mode change or a reset has taken effect; a
        synchronous reset would need CLK.
-     - tests/rtl/tm_ctrl_tb.sv in Icarus: reset with CLK never toggled gives
-       normal mode and SETTLE; a mode change with exactly 4 edges is final;
-       3 edges are not. failures = 0.
+     - tests/rtl/tm_ctrl_tb.sv in Icarus, row tm_reset: reset with CLK never
+       toggled gives normal mode and SETTLE; a mode change with exactly 4
+       edges is final; 3 edges are not. 0 failures.
      - Fixed: RST_N clears EN asynchronously; the rule of 4 CLK edges after a
        pin change or a reset release is stated in rtl/tm_ctrl.sv and the
        datasheet.

@@ -34,9 +34,9 @@ module tm_ctrl_tb;
     task automatic expect_en(input logic [4:0] want, input string what);
         if ($isunknown(en) || en !== want) begin
             failures++;
-            $display("FAIL %s: EN = %b, expected %b", what, en, want);
+            $display("FAIL %s: EN is %b, expected %b", what, en, want);
         end else begin
-            $display("ok   %s: EN = %b", what, en);
+            $display("ok   %s: EN is %b", what, en);
         end
     endtask
 

@@ -90,6 +90,7 @@ The project's own rows:
 | atest_cm | 0.49 to 0.51 V | 0.500 V | all |
 | atest_bias | 0.95 to 1.05 uA | 0.9998 uA | ff_hot |
 | ctp_overlap | at most 0 ns | 0 ns | all |
+| tm_reset (tm_ctrl in Icarus: reset without CLK, exact edge counts) | 0 failures | 0 | no corner |
 
 In three runs of that sign-off (cmrr samples 2 and 9, tran at ss_cold) ngspice
 reached the operating point only by its transient fallback, with SETTLE on;
