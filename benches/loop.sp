@@ -32,9 +32,9 @@ CATE   ATEST  0      10p
 Xbias  VDD 0 IB_OTA IB_CMFB IB_TEST                            bias
 Xota   VDD 0 XP XN DRVP DRVN FBP FBN VCMFB VPU IB_OTA          ota
 Xcmfb  VDD 0 OUTP OUTN VCM VCMFB VPU IB_CMFB                   cmfb
-Xcap   INP INN XP XN OUTP OUTN FBP FBN CTP CTN 0 EN4           capnet
+Xcap   INP INN XP XN OUTP OUTN FBP FBN CTP CTN 0 SETTLE        capnet
 Xtmsw  VDD 0 INP INN VCM TSTEP CTP CTN OUTP OUTN ATEST IB_TEST
-+      EN0 EN1 EN2 EN3                                         tmsw
++      EN0 EN1 EN2 EN3 EN4 SETTLE                              tmsw
 REN0   EN0    0      1k
 REN1   EN1    0      1k
 REN2   EN2    0      1k

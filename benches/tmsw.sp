@@ -70,14 +70,14 @@ Cclk     clk      0         100f
 Arx   [tm_mon tm_inj tm_short rst_n clk]  [d_mon d_inj d_short d_rst d_clk]  rx
 Actl  [d_mon d_inj d_short d_rst d_clk]   [d_en4 d_en3 d_en2 d_en1 d_en0]    logic
 Atx   [d_en4 d_en3 d_en2 d_en1 d_en0]     [en4 en3 en2 en1 en0]              tx
-* SETTLE goes to the capacitor network, not to tmsw; here it drives a gate's
-* worth of load
-Cen4  en4   0   1f
 
 *------------------------------------------------------------------------------
 * switches under test
 *------------------------------------------------------------------------------
-Xdut  vddi 0 inp inn vcm tstep ctp ctn outp outn atest ib_test en0 en1 en2 en3 tmsw
+Xdut  vddi 0 inp inn vcm tstep ctp ctn outp outn atest ib_test en0 en1 en2 en3 en4
++     settle tmsw
+* SETTLE's load: the gates of the capacitor network's two settle switches
+Csettle  settle   0        2f
 
 * electrodes, 51k each at 100 mV either side of VCM, capacitor left out
 Velp     elp      0        {vcm+0.1}
@@ -107,7 +107,8 @@ Iib      ib_test  0        1u
 *------------------------------------------------------------------------------
 Vddcm    vddi     vdd_cm   0
 Xcm   vdd_cm 0 cm_inp cm_inn vcm vcm cm_ctp cm_ctn cm_outp cm_outn cm_atest vdd_cm
-+     en0 en1 en2 en3 tmsw
++     en0 en1 en2 en3 en4 cm_settle tmsw
+Ccmset   cm_settle 0       2f
 Vlkp     cm_inp   0        {vcm-0.3}
 Vlkn     cm_inn   0        {vcm+0.3}
 Ccmp     cm_ctp   0        1.6p
@@ -123,7 +124,8 @@ Rcmoutn  cm_out_s cm_outn  10k
 * short held on, VCM swept slowly, 1 uA through each switch
 Vswp     vcm_sw   0  PWL(0 0 80u 0.6)
 Xsw   vddi 0 sw_inp sw_inn vcm_sw vcm_sw sw_ctp sw_ctn vcm_sw vcm_sw sw_atest sw_ib
-+     vddi 0 0 0 tmsw
++     vddi 0 0 0 0 sw_settle tmsw
+Cswset   sw_settle 0       2f
 Iswp     0        sw_inp   1u
 Iswn     sw_inn   0        1u
 Cswp     sw_ctp   0        1.6p

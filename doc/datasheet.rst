@@ -26,7 +26,10 @@ Power-up: with RST_N held low through a 1 ms supply ramp and released at
 2 ms, both outputs are within 1.2 mV (tt), 22.6 mV (ss_cold) and 27.1 mV
 (ff_hot) of VCM at 50 ms (row recover). The settle switches tie each summing
 node to its feedback node through 17 to 54 kOhm while SETTLE is high, so the
-summing nodes settle during the reset itself. Recovery from a body CM step
+summing nodes settle during the reset itself. In the waveforms of that run at
+ss_cold the outputs stand at 0.5226 V from 1 ms, before SETTLE is released:
+the 22.6 mV is the output CM's static offset from VCM, not a recovery
+still under way. Recovery from a body CM step
 and from an overload without a reset are not simulated yet.
 
 The output CM stays within 30 mV of VCM for a 5 mV-peak input at tt

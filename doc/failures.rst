@@ -125,5 +125,25 @@ Cause
    The default reltol with the supply ramp through the bias start-up.
 
 Fix
-   reltol=1e-4 in ecg.sp, as is usual for SG13G2
-   MOS transients; function_tt then reads 39.85 dB.
+   reltol=1e-4 in ecg.sp, and in recover.sp, which stopped the same way at
+   ss_cold at 0.23 ms; function_tt then reads 39.85 dB and recover 22.6 mV at
+   ss_cold.
+
+8. The settle switches' gate rose above the supply
+--------------------------------------------------
+
+Seen
+   In the first wiring EN4 went from the logic straight to the settle
+   switches' gates. In recover.sp the logic's bridge held it at 1.08 V from
+   t = 0 while VDD was still ramping from 0 V.
+
+Cause
+   Every other enable reaches its switches through its own inverter buffer in
+   tmsw, on VDD; EN4 had none, so its level was the bench driver's, not the
+   macro's.
+
+Fix
+   EN4 passes through a two-inverter buffer in tmsw, whose output SETTLE
+   drives the capacitor network. The waveforms of recover.sp at ss_cold
+   (v(xdut.settle) against v(vdd)) now show SETTLE following VDD through the
+   ramp, XP equal to FBP (0.146 V) from 1 ms, and SETTLE falling at 2.04 ms.

@@ -27,7 +27,7 @@ proc section {file title} {
 
 # Bottom plate (MINUS) on the summing node, top plate (PLUS) on the driven
 # node. The kit's model puts a 55 mOhm resistor in series with PLUS; a hundred
-# of them on the summing node, whose only DC path is the 40 TOhm pseudo-resistor,
+# of them on the summing node, whose only DC path is the 36 TOhm pseudo-resistor,
 # leave ngspice's DC solution to cancel 18 S against 2e-14 S, and the operating
 # point fails (doc/failures.rst). The bottom plate's substrate capacitance then
 # sits on the summing node, which the wire loads below carry.
@@ -56,9 +56,9 @@ puts $file [format "X%-9s %-6s %-6s %-6s %-6s sg13_hv_nmos w=%s l=%s ng=1" \
     DN FBP FBP XP VSS $pr_w $pr_l]
 puts $file "* settle switch: SETTLE high ties XP to FBP through 17 to 54 kOhm (ff_hot"
 puts $file "* to ss_cold), so the summing node settles in microseconds after power-up"
-puts $file "* or overload; minimum size keeps its channel charge, estimated from the"
-puts $file "* gate area, under 1 fC, under"
-puts $file "* 20 uV on the summing node's 49 pF. On-resistance from benches/settle_sw.sp."
+puts $file "* or overload (benches/settle_sw.sp). Minimum size keeps its channel charge,"
+puts $file "* estimated from the gate area, under 1 fC: under 20 uV on 49 pF. Its gate"
+puts $file "* comes from the SETTLE buffer in tmsw, on VDD."
 puts $file [format "X%-9s %-6s %-6s %-6s %-6s sg13_hv_nmos w=%s l=%s ng=1" \
     SW XP SETTLE FBP VSS $sw_w $sw_l]
 puts $file ".ends capnet_pr"

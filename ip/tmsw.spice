@@ -2,7 +2,7 @@
 * tmsw.spice  test-mode switches with local drivers
 *------------------------------------------------------------------------------
 .subckt tmsw VDD VSS INP INN VCM TSTEP CTP CTN OUTP OUTN ATEST IB_TEST
-+ EN0 EN1 EN2 EN3
++ EN0 EN1 EN2 EN3 EN4 SETTLE
 
 *------------------------------------------------------------------------------
 * input receivers
@@ -27,6 +27,13 @@ XN_EN3A  en3_bar    EN3        VSS        VSS  sg13_lv_nmos  w=0.30u  l=0.13u  n
 XP_EN3A  en3_bar    EN3        VDD        VDD  sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
 XN_EN3B  en3_buf    en3_bar    VSS        VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 XP_EN3B  en3_buf    en3_bar    VDD        VDD  sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+
+* SETTLE for the capacitor network's two settle switches: a buffer on VDD,
+* so the switch gates never rise above the supply while it ramps
+XN_EN4A  en4_bar    EN4        VSS        VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+XP_EN4A  en4_bar    EN4        VDD        VDD  sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
+XN_EN4B  SETTLE     en4_bar    VSS        VSS  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+XP_EN4B  SETTLE     en4_bar    VDD        VDD  sg13_lv_pmos  w=0.60u  l=0.13u  ng=1
 
 *------------------------------------------------------------------------------
 * short: INP and INN to VCM

@@ -40,44 +40,43 @@ module tm_ctrl_tb;
         end
     endtask
 
+    // After a pin change or a reset release: EN as it must stand after
+    // edge 3 and after edge 4, with CLK stopped between the checks.
+    task automatic change(input logic [4:0] at3, input logic [4:0] at4,
+                          input string what);
+        #100 edges(3);
+        expect_en(at3, {what, ", edge 3"});
+        edges(1);
+        expect_en(at4, {what, ", edge 4"});
+    endtask
+
     initial begin
         // power-up with CLK stopped: RST_N goes from unknown to low, and
         // gives normal mode and SETTLE with no clock edge at all
         #1 rst_n = 1'b0;
         #10 expect_en(5'b10000, "reset, CLK never toggled");
 
-        // release, then exactly 4 edges: SETTLE off, normal mode
+        // release: SETTLE holds until edge 4, then normal mode
         #10 rst_n = 1'b1;
-        #100 edges(3);
-        expect_en(5'b10000, "3 edges after release");
-        edges(1);
-        expect_en(5'b00000, "4 edges after release");
+        change(5'b10000, 5'b00000, "release");
 
-        // short mode with exactly 4 edges, then CLK stops
+        // into short mode; CLK then stops and the mode holds
         tm_short = 1'b1;
-        #100 edges(4);
-        expect_en(5'b00001, "short after 4 edges");
+        change(5'b00000, 5'b00001, "short");
         #1000 expect_en(5'b00001, "short held with CLK stopped");
 
-        // leave short mode with exactly 4 edges
+        // back to normal: short clears by edge 3
         tm_short = 1'b0;
-        #100 edges(3);
-        expect_en(5'b00000, "short cleared by edge 3");
-        edges(1);
-        expect_en(5'b00000, "normal after 4 edges");
+        change(5'b00000, 5'b00000, "normal");
 
         // inject: short and inject set together on edge 4
         tm_inj = 1'b1;
-        #100 edges(4);
-        expect_en(5'b00011, "inject after 4 edges");
+        change(5'b00000, 5'b00011, "inject");
 
         // inject to monitor CM: old enables clear one edge before new set
         tm_inj = 1'b0;
         tm_mon = 1'b1;
-        #100 edges(3);
-        expect_en(5'b00000, "break before make on edge 3");
-        edges(1);
-        expect_en(5'b00100, "monitor CM after 4 edges");
+        change(5'b00000, 5'b00100, "monitor CM");
 
         // reset with CLK stopped clears the mode and sets SETTLE at once
         #100 rst_n = 1'b0;

@@ -31,11 +31,11 @@ model is not built. What is still open is listed in signoff/pending.
  (Cin 40p)             |  | Cin Cfb |  FBP/FBN   |  (DDA)  |
                        |  | Ctest   |            +---------+
  TSTEP, ATEST ---------+->| pseudo-R|
-                          | SETTLE  |<----------- EN4
-            +-------+     +---------+
- CLK RST_N  |tm_ctrl|  EN0..EN3  +------+
- TM_SHORT ->| (RTL) |----------->| tmsw | INP INN CTP CTN OUTP OUTN ATEST
- TM_INJ     |       |----------->|      |
+                          | SETTLE  |<-----------------+
+            +-------+     +---------+        SETTLE  |
+ CLK RST_N  |tm_ctrl|  EN0..EN3  +------+ (buffer)   |
+ TM_SHORT ->| (RTL) |----------->| tmsw |------------+
+ TM_INJ     |       |----------->|      | INP INN CTP CTN OUTP OUTN ATEST
  TM_MON     +-------+  EN4       +------+
 ```
 
@@ -130,7 +130,7 @@ from FBP and FBN, about 0.35 V below the outputs.
 | RST_N | Active low, asynchronous: it sets normal mode and SETTLE without CLK. Hold it low while the supply comes up. |
 | CLK | After every change of a test pin and after RST_N is released, give at least 4 rising CLK edges before stopping CLK. EN is final, and SETTLE is released, on edge 4. |
 | TSTEP | Rest at VCM within 25 mV from before TM_INJ is asserted until after it is released; the inject_rest row covers both ends. |
-| EN4 (SETTLE) | From tm_ctrl to the capacitor network: high ties XP and XN to FBP and FBN through the settle switches. A host that overloads the inputs recovers by a reset pulse with 4 CLK edges. |
+| EN4 (SETTLE) | From tm_ctrl through a buffer on VDD in tmsw to the capacitor network: high ties XP and XN to FBP and FBN through the settle switches. A host that overloads the inputs recovers by a reset pulse with 4 CLK edges. |
 
 The architecture's port list has EN[3:0]; the settle state adds EN4. The
 architecture puts no switch and no MIM bottom plate on the summing nodes;
