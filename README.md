@@ -144,7 +144,7 @@ ota_ol 2.7, noise 3.2, cmrr 235 (30 samples), loop 3.9, startup 2.7
 (two ramps), supply 2.4, inject 9.1 (three runs), tran 8.1, ecg 19.8,
 leakage 1.4, prcorner 1.5, bias_op 1.6, tmsw 22.7, recover 11.1, cm5mv 8.1,
 pair_op 1.7. The whole CI run (.ci/run on a clean clone with an empty HOME)
-took 75 to 96 s of wall time in the runs of 2026-12-25; an earlier run of nearly the same benches
+took 75 to 111 s of wall time in the runs of 2026-12-25; an earlier run of nearly the same benches
 took 82 s of wall time and 8 min 44 s of CPU time. signoff runs benches
 side by side.
 
