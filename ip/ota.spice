@@ -12,13 +12,15 @@
 *------------------------------------------------------------------------------
 * Bias distribution
 *------------------------------------------------------------------------------
-* 1 uA reference diode, two 4 um fingers; every PMOS source below is a
-* count of such fingers, wide enough to keep VSD near 0.1 V in weak inversion
-XMPB   IB_OTA IB_OTA VDD   VDD  sg13_lv_pmos w=8u   l=2u  ng=2
+* 1 uA reference diode, three 8/6 um fingers; every PMOS source below is a
+* count of such fingers. At 2 um the copies' drain-voltage error moved the
+* control current the CM loop needs by 6% over the corners, 25 mV of output
+* CM; at 6 um it stays within 2%.
+XMPB   IB_OTA IB_OTA VDD   VDD  sg13_lv_pmos w=24u  l=6u  ng=3
 * 1 uA copy into the load-bias diode stack
-XMPL   NL     IB_OTA VDD   VDD  sg13_lv_pmos w=8u   l=2u  ng=2
+XMPL   NL     IB_OTA VDD   VDD  sg13_lv_pmos w=24u  l=6u  ng=3
 * 1 uA copy into the follower-sink diode
-XMPF   NF     IB_OTA VDD   VDD  sg13_lv_pmos w=8u   l=2u  ng=2
+XMPF   NF     IB_OTA VDD   VDD  sg13_lv_pmos w=24u  l=6u  ng=3
 
 * load-bias diode, four 2 um fingers a device; the loads have 24 such
 * fingers, so each load sinks 6 uA by device count
@@ -35,11 +37,11 @@ XMNF   NF     NF     VSS   VSS  sg13_lv_nmos w=2u   l=4u  ng=1
 *------------------------------------------------------------------------------
 * fixed tail 8 uA; with the 4 uA control share it meets the loads'
 * 12 uA
-XMT    TAIL   IB_OTA VDD   VDD  sg13_lv_pmos w=64u  l=2u  ng=16
+XMT    TAIL   IB_OTA VDD   VDD  sg13_lv_pmos w=192u l=6u  ng=24
 * CM control tail, 4 uA at balance, four times VCMFB's diode in the cmfb.
 * Tail current is common to both sides, so its noise stays off the signal
 * and D1, D2 carry no control device.
-XMTC   TAIL   VCMFB  VDD   VDD  sg13_lv_pmos w=32u  l=2u  ng=8
+XMTC   TAIL   VCMFB  VDD   VDD  sg13_lv_pmos w=96u  l=6u  ng=12
 
 * input pair: thick oxide for zero gate current on XP/XN, 3,200 um2 a side
 * for flicker, weak inversion for gm/I; n-well on the common source
@@ -76,8 +78,8 @@ XM6B   S6     D1     VSS   VSS  sg13_lv_nmos w=2u   l=4u  ng=1
 XM7A   OUTP   D2     S7    VSS  sg13_lv_nmos w=8u   l=4u  ng=1
 XM7B   S7     D2     VSS   VSS  sg13_lv_nmos w=2u   l=4u  ng=1
 * 4 uA sources
-XM8    OUTN   IB_OTA VDD   VDD  sg13_lv_pmos w=32u  l=2u  ng=8
-XM9    OUTP   IB_OTA VDD   VDD  sg13_lv_pmos w=32u  l=2u  ng=8
+XM8    OUTN   IB_OTA VDD   VDD  sg13_lv_pmos w=96u  l=6u  ng=12
+XM9    OUTP   IB_OTA VDD   VDD  sg13_lv_pmos w=96u  l=6u  ng=12
 
 * Miller compensation, 4 pF: sized for the CM loop, whose VCMFB pole sits
 * near 1 MHz; the nulling resistor is near 1/gm6
@@ -89,20 +91,16 @@ XRZ2   ZP     OUTP   VSS    rppd w=0.5u l=100u
 *------------------------------------------------------------------------------
 * Level-shift followers
 *------------------------------------------------------------------------------
-* FBP, FBN sit near 0.3 V below the outputs at 0.5 uA
-XMS1   VDD    OUTP   FBP   VSS  sg13_lv_nmos w=1u   l=8u  ng=1
-XMS2   VDD    OUTN   FBN   VSS  sg13_lv_nmos w=1u   l=8u  ng=1
+* FBP, FBN sit near 0.4 V below the outputs at 0.5 uA: each follower is a
+* stack of two 1/8 um devices, 16 um in all, so that the summing nodes rest
+* near 0.1 V. That leaves the fixed tail 0.28 V at ss_cold, where 0.24 V
+* put the output CM 15 mV off VCM, and moves the summing nodes' leakage
+* balance (settle_mv) from 6.6 to 4.5 mV.
+XMS1A  VDD    OUTP   MS1   VSS  sg13_lv_nmos w=1u   l=8u  ng=1
+XMS1B  MS1    OUTP   FBP   VSS  sg13_lv_nmos w=1u   l=8u  ng=1
+XMS2A  VDD    OUTN   MS2   VSS  sg13_lv_nmos w=1u   l=8u  ng=1
+XMS2B  MS2    OUTN   FBN   VSS  sg13_lv_nmos w=1u   l=8u  ng=1
 XMK1   FBP    NF     VSS   VSS  sg13_lv_nmos w=1u   l=4u  ng=1
 XMK2   FBN    NF     VSS   VSS  sg13_lv_nmos w=1u   l=4u  ng=1
-
-*------------------------------------------------------------------------------
-* Estimated wire loads
-*------------------------------------------------------------------------------
-CW1    D1     VSS    30f
-CW2    D2     VSS    30f
-CWT    TAIL   VSS    50f
-CWO1   OUTP   VSS    20f
-CWO2   OUTN   VSS    20f
-CWV    VCMFB  VSS    20f
 
 .ends ota
