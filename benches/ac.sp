@@ -6,11 +6,7 @@ timbre-exg closed-loop gain and bandwidth
 .include $ROOT/benches/inc/frontend.inc
 
 * normal mode, logic outputs low
-REN0   EN0    0      1k
-REN1   EN1    0      1k
-REN2   EN2    0      1k
-REN3   EN3    0      1k
-REN4   EN4    0      1k
+.include $ROOT/benches/inc/normal.inc
 VTSTEP TSTEP  0      {vcm}
 
 * differential drive, 1 V across the two electrodes
@@ -22,8 +18,10 @@ VSUPPLY VSUP  0      {vdd}
 .options method=gear
 
 .control
-op
-ac dec 40 1m 1meg
+.include $ROOT/benches/inc/settle_op.ctl
+let cm_rest_mv = 1000 * abs((v(outp) + v(outn)) / 2 - v(vcm))
+echo "cm_rest_mv = $&cm_rest_mv"
+ac dec 40 1e-5 1meg
 let gain = db(v(outp) - v(outn))
 meas ac gain_db max gain
 let edge = gain_db - 3

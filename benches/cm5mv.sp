@@ -8,12 +8,7 @@ timbre-exg output common mode at full swing
 
 .include $ROOT/benches/inc/frontend.inc
 
-* normal mode, logic outputs low
-REN0   EN0    0      1k
-REN1   EN1    0      1k
-REN2   EN2    0      1k
-REN3   EN3    0      1k
-REN4   EN4    0      1k
+.include $ROOT/benches/inc/release.inc
 RTSTEP TSTEP  VCM    1k
 
 VSIGP  ELP     BODY  sin(0 2.5m 20)
@@ -27,6 +22,8 @@ BCM    OUTCM   0  v = (v(outp) + v(outn)) / 2 - v(vcm)
 
 .control
 tran 50u 200m
+let tsettle = 99u
+.include $ROOT/benches/inc/settle_read.ctl
 meas tran cm_max max v(outcm) from=100m to=200m
 meas tran cm_min min v(outcm) from=100m to=200m
 let vdiff = v(outp) - v(outn)

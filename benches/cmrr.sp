@@ -20,11 +20,9 @@ timbre-exg common-mode rejection at 50 Hz
 .include $ROOT/benches/inc/logic.inc
 
 * logic: reset, six CLK edges after release, test pins low
-VRST   RST_S   0  pwl(0 0 20u 0 20.005u {vdd})
-VCLK   CLK_S   0  pwl(0 0 30u 0 30.005u {vdd} 35u {vdd} 35.005u 0 40u 0 40.005u {vdd}
-+                     45u {vdd} 45.005u 0 50u 0 50.005u {vdd} 55u {vdd} 55.005u 0
-+                     60u 0 60.005u {vdd} 65u {vdd} 65.005u 0 70u 0 70.005u {vdd}
-+                     75u {vdd} 75.005u 0 80u 0 80.005u {vdd} 85u {vdd} 85.005u 0)
+.param t_release = 200u
+.param t_clk = 210u
+.include $ROOT/benches/inc/reset_burst.inc
 VSHORT SHORT_S 0  0
 VINJ   INJ_S   0  0
 VMON   MON_S   0  0
@@ -54,6 +52,8 @@ BBC    BC      0  v = v(cmi) * cos(2 * pi * 50 * time)
 
 .control
 tran 50u 200m
+let tsettle = 235u
+.include $ROOT/benches/inc/settle_read.ctl
 meas tran os integ v(os) from=100m to=200m
 meas tran oc integ v(oc) from=100m to=200m
 meas tran is integ v(is) from=100m to=200m

@@ -13,13 +13,9 @@ timbre-exg ECG-like record on transistors
 .include $ROOT/benches/inc/logic.inc
 
 * logic: reset with CLK stopped, release, six CLK edges, test pins low
-VRST   RST_S   0  pwl(0 0 2m 0 2.000005m {vdd})
-VCLK   CLK_S   0  pwl(0 0 2.01m 0 2.010005m {vdd} 2.015m {vdd} 2.015005m 0
-+                     2.02m 0 2.020005m {vdd} 2.025m {vdd} 2.025005m 0
-+                     2.03m 0 2.030005m {vdd} 2.035m {vdd} 2.035005m 0
-+                     2.04m 0 2.040005m {vdd} 2.045m {vdd} 2.045005m 0
-+                     2.05m 0 2.050005m {vdd} 2.055m {vdd} 2.055005m 0
-+                     2.06m 0 2.060005m {vdd} 2.065m {vdd} 2.065005m 0)
+.param t_release = 2m
+.param t_clk = 2.01m
+.include $ROOT/benches/inc/reset_burst.inc
 VSHORT SHORT_S 0  0
 VINJ   INJ_S   0  0
 VMON   MON_S   0  0
@@ -45,6 +41,8 @@ BXX    XX      0  v = v(vind) * v(vind)
 
 .control
 tran 0.5m 1.2 0 0.5m uic
+let tsettle = 2.035m
+.include $ROOT/benches/inc/settle_read.ctl
 meas tran sy  integ v(voutd) from=0.2 to=1.2
 meas tran sx  integ v(vind)  from=0.2 to=1.2
 meas tran sxy integ v(xy)    from=0.2 to=1.2

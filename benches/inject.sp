@@ -14,13 +14,11 @@ timbre-exg test-injection gain
 .include $ROOT/benches/inc/logic.inc
 
 * logic: reset, then TM_INJ with a burst of six CLK edges
-VRST   RST_S   0  pwl(0 0 20u 0 20.005u {vdd})
-VCLK   CLK_S   0  pwl(0 0 110u 0 110.005u {vdd} 115u {vdd} 115.005u 0 120u 0 120.005u {vdd}
-+                     125u {vdd} 125.005u 0 130u 0 130.005u {vdd} 135u {vdd} 135.005u 0
-+                     140u 0 140.005u {vdd} 145u {vdd} 145.005u 0 150u 0 150.005u {vdd}
-+                     155u {vdd} 155.005u 0 160u 0 160.005u {vdd} 165u {vdd} 165.005u 0)
+.param t_release = 200u
+.param t_clk = 260u
+.include $ROOT/benches/inc/reset_burst.inc
 VSHORT SHORT_S 0  0
-VINJ   INJ_S   0  pwl(0 0 100u 0 100.005u {vdd})
+VINJ   INJ_S   0  pwl(0 0 250u 0 250.005u {vdd})
 VMON   MON_S   0  0
 
 * tester step source
@@ -36,6 +34,8 @@ VSUPPLY VSUP   0     {vdd}
 
 .control
 tran 1u 600u
+let tsettle = 255u
+.include $ROOT/benches/inc/settle_read.ctl
 let vdiff = v(outp) - v(outn)
 meas tran vbefore avg vdiff from=380u to=400u
 meas tran v1 find vdiff at=500u

@@ -29,17 +29,19 @@ RATE   ATEST  0      10meg
 CATE   ATEST  0      10p
 
 * macro, OTA outputs broken out to DRVP, DRVN
-Xbias  VDD 0 IB_OTA IB_CMFB IB_TEST                            bias
-Xota   VDD 0 XP XN DRVP DRVN FBP FBN VCMFB VPU IB_OTA          ota
-Xcmfb  VDD 0 OUTP OUTN VCM VCMFB VPU IB_CMFB                   cmfb
-Xcap   INP INN XP XN OUTP OUTN FBP FBN CTP CTN 0 SETTLE        capnet
-Xtmsw  VDD 0 INP INN VCM TSTEP CTP CTN OUTP OUTN ATEST IB_TEST
+.subckt afe_loop VDD VSS INP INN OUTP OUTN DRVP DRVN VCM TSTEP ATEST
++                EN0 EN1 EN2 EN3 EN4
+Xbias  VDD VSS IB_OTA IB_CMFB IB_TEST                          bias
+Xota   VDD VSS XP XN DRVP DRVN FBP FBN VCMFB VPU IB_OTA        ota
+Xcmfb  VDD VSS OUTP OUTN VCM VCMFB VPU IB_CMFB                 cmfb
+Xcap   INP INN XP XN OUTP OUTN FBP FBN CTP CTN VSS SETTLE      capnet
+Xtmsw  VDD VSS INP INN VCM TSTEP CTP CTN OUTP OUTN ATEST IB_TEST
 +      EN0 EN1 EN2 EN3 EN4 SETTLE                              tmsw
-REN0   EN0    0      1k
-REN1   EN1    0      1k
-REN2   EN2    0      1k
-REN3   EN3    0      1k
-REN4   EN4    0      1k
+.ends afe_loop
+
+XDUT   VDD 0 INP INN OUTP OUTN DRVP DRVN VCM TSTEP ATEST EN0 EN1 EN2 EN3 EN4
++      afe_loop
+.include $ROOT/benches/inc/normal.inc
 VTSTEP TSTEP  0      {vcm}
 
 * injection
@@ -51,7 +53,7 @@ IIN    0      OUTN   dc 0 ac 0
 .options method=gear
 
 .control
-op
+.include $ROOT/benches/inc/settle_op.ctl
 
 * differential loop
 alter @vip[acmag] = 1

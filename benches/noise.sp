@@ -9,11 +9,7 @@ timbre-exg input-referred noise
 .include $ROOT/benches/inc/frontend.inc
 
 * normal mode, logic outputs low
-REN0   EN0    0      1k
-REN1   EN1    0      1k
-REN2   EN2    0      1k
-REN3   EN3    0      1k
-REN4   EN4    0      1k
+.include $ROOT/benches/inc/normal.inc
 VTSTEP TSTEP  0      {vcm}
 
 VSIGP  ELP     BODY   dc 0 ac 0.5
@@ -24,7 +20,7 @@ VSUPPLY VSUP  0      {vdd}
 .options method=gear
 
 .control
-op
+.include $ROOT/benches/inc/settle_op.ctl
 ac dec 40 1m 1meg
 let gain = mag(v(outp) - v(outn))
 meas ac gain_peak max gain

@@ -10,11 +10,7 @@ timbre-exg OTA open-loop gain in the closed loop
 .include $ROOT/benches/inc/frontend.inc
 
 * normal mode, logic outputs low
-REN0   EN0    0      1k
-REN1   EN1    0      1k
-REN2   EN2    0      1k
-REN3   EN3    0      1k
-REN4   EN4    0      1k
+.include $ROOT/benches/inc/normal.inc
 VTSTEP TSTEP  0      {vcm}
 
 VSIGP  ELP     BODY   dc 0 ac 0.5
@@ -25,7 +21,7 @@ VSUPPLY VSUP  0      {vdd}
 .options method=gear
 
 .control
-op
+.include $ROOT/benches/inc/settle_op.ctl
 ac dec 10 0.1 10
 let aol = db((v(outp) - v(outn)) / (v(xdut.xp) - v(xdut.xn)))
 meas ac a0_db find aol at=0.1

@@ -34,13 +34,9 @@ XDUT   VDD 0 INP INN OUTP OUTN VCM TSTEP ATEST EN0 EN1 EN2 EN3 EN4 timbre_afe
 .include $ROOT/benches/inc/logic.inc
 
 * logic: reset through the ramp, release at 2 ms, six CLK edges, pins low
-VRST   RST_S   0  pwl(0 0 2m 0 2.000005m {vdd})
-VCLK   CLK_S   0  pwl(0 0 2.01m 0 2.010005m {vdd} 2.015m {vdd} 2.015005m 0
-+                     2.02m 0 2.020005m {vdd} 2.025m {vdd} 2.025005m 0
-+                     2.03m 0 2.030005m {vdd} 2.035m {vdd} 2.035005m 0
-+                     2.04m 0 2.040005m {vdd} 2.045m {vdd} 2.045005m 0
-+                     2.05m 0 2.050005m {vdd} 2.055m {vdd} 2.055005m 0
-+                     2.06m 0 2.060005m {vdd} 2.065m {vdd} 2.065005m 0)
+.param t_release = 2m
+.param t_clk = 2.01m
+.include $ROOT/benches/inc/reset_burst.inc
 VSHORT SHORT_S 0  0
 VINJ   INJ_S   0  0
 VMON   MON_S   0  0
@@ -50,6 +46,8 @@ RTSTEP TSTEP  VCM    1k
 
 .control
 tran 10u 50m uic
+let tsettle = 2.035m
+.include $ROOT/benches/inc/settle_read.ctl
 meas tran outp_max max v(outp) from=45m to=50m
 meas tran outp_min min v(outp) from=45m to=50m
 meas tran outn_max max v(outn) from=45m to=50m

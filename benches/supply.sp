@@ -7,12 +7,7 @@ timbre-exg supply current
 
 .include $ROOT/benches/inc/frontend.inc
 
-* normal mode, logic outputs low
-REN0   EN0    0      1k
-REN1   EN1    0      1k
-REN2   EN2    0      1k
-REN3   EN3    0      1k
-REN4   EN4    0      1k
+.include $ROOT/benches/inc/release.inc
 VTSTEP TSTEP  0      {vcm}
 
 VSIGP  ELP     BODY   dc 0
@@ -24,6 +19,8 @@ VSUPPLY VSUP  0      {vdd}
 
 .control
 tran 20u 4m
+let tsettle = 99u
+.include $ROOT/benches/inc/settle_read.ctl
 meas tran isup avg i(vsupply) from=2m to=4m
 let idd = -isup * 1e6
 echo "idd_ua = $&idd"

@@ -1,0 +1,76 @@
+timbre-exg recovery from an electrode overload through a reset
+*------------------------------------------------------------------------------
+* overload.sp  300 mV electrode step, minimum reset, 4 edges at 10 MHz
+*------------------------------------------------------------------------------
+* After a reset and six CLK edges at 100 kHz the macro runs normally. At 1 ms
+* INP's electrode steps by 300 mV in 1 us, which drives both outputs to the
+* rails. At 2 ms the host gives the minimum reset pulse (rst_pulse), then 4
+* CLK edges at the fastest CLK, 10 MHz, and CLK stops. The pulse must outlast
+* the electrode's own settling (51 kOhm with 47 nF, 2.4 ms): SETTLE moves the
+* summing node back to FBP, Cin carries that step onto INP, and whatever of
+* it the electrode has not settled at the release reaches the outputs
+* times 100. A 2 mVpp differential sine at 100 Hz starts 1 ms after the
+* release. Over 25 ms to 45 ms (two periods) the gain is fitted by
+* correlation and each output's mean is compared with VCM.
+* settle_mv is read at the end of the reset pulse, while SETTLE holds the
+* summing nodes.
+
+.param rst_pulse = 10m
+.param trst = 2m
+.param trel = {trst + rst_pulse}
+
+.include $ROOT/benches/inc/frontend.inc
+.include $ROOT/benches/inc/logic.inc
+
+* logic: power-up reset and six edges, then the overload reset and 4 edges
+VRST   RST_S   0  pwl(0 0 20u 0 20.005u {vdd} {trst} {vdd} {trst + 5n} 0
++                     {trel} 0 {trel + 5n} {vdd})
+VCLK   CLK_S   0  pwl(0 0 30u 0 30.005u {vdd} 35u {vdd} 35.005u 0 40u 0 40.005u {vdd}
++                     45u {vdd} 45.005u 0 50u 0 50.005u {vdd} 55u {vdd} 55.005u 0
++                     60u 0 60.005u {vdd} 65u {vdd} 65.005u 0 70u 0 70.005u {vdd}
++                     75u {vdd} 75.005u 0 80u 0 80.005u {vdd} 85u {vdd} 85.005u 0
++                     {trel + 50n} 0 {trel + 55n} {vdd} {trel + 100n} {vdd} {trel + 105n} 0
++                     {trel + 150n} 0 {trel + 155n} {vdd} {trel + 200n} {vdd} {trel + 205n} 0
++                     {trel + 250n} 0 {trel + 255n} {vdd} {trel + 300n} {vdd} {trel + 305n} 0
++                     {trel + 350n} 0 {trel + 355n} {vdd} {trel + 400n} {vdd} {trel + 405n} 0)
+VSHORT SHORT_S 0  0
+VINJ   INJ_S   0  0
+VMON   MON_S   0  0
+RTSTEP TSTEP   VCM 1k
+
+* electrode sources: the step on INP's electrode, the sine split
+VSTEP  STP     BODY  pwl(0 0 1m 0 1.001m 0.3)
+VSIGP  ELP     STP   sin(0 0.5m 100 {trel + 1m})
+VSIGN  ELN     BODY  sin(0 -0.5m 100 {trel + 1m})
+
+VSUPPLY VSUP   0     {vdd}
+
+* correlation products
+BOS    OS      0  v = (v(outp) - v(outn)) * sin(2 * pi * 100 * time)
+BOC    OC      0  v = (v(outp) - v(outn)) * cos(2 * pi * 100 * time)
+BIS    IS      0  v = (v(elp) - v(eln) - v(stp) + v(body)) * sin(2 * pi * 100 * time)
+BIC    IC      0  v = (v(elp) - v(eln) - v(stp) + v(body)) * cos(2 * pi * 100 * time)
+
+.options method=gear reltol=1e-4
+
+.csparam tend = {trel - 1u}
+.csparam vcm_ref = {vcm}
+
+.control
+tran 20u 45m
+let tsettle = tend
+.include $ROOT/benches/inc/settle_read.ctl
+meas tran os integ v(os) from=25m to=45m
+meas tran oc integ v(oc) from=25m to=45m
+meas tran is integ v(is) from=25m to=45m
+meas tran ic integ v(ic) from=25m to=45m
+meas tran outp_mean avg v(outp) from=25m to=45m
+meas tran outn_mean avg v(outn) from=25m to=45m
+meas tran rail_p find v(outp) at=1.9m
+let gain_db = db(sqrt(os^2 + oc^2) / sqrt(is^2 + ic^2))
+let out_dev_mv = 1000 * max(abs(outp_mean - vcm_ref), abs(outn_mean - vcm_ref))
+echo "rail_p_v = $&rail_p"
+echo "gain_db = $&gain_db"
+echo "out_dev_mv = $&out_dev_mv"
+.endc
+.end
