@@ -1,23 +1,29 @@
 # timbre-exg: build, benches and the test command
 #
-#   make tt      every bench once at the typical corner (signoff sim)
-#   make test    Tcl tests, logic reset test, then signoff run on every
-#                configuration in signoff/, then the pending list
+#   make tt         every bench once at the typical corner (signoff sim)
+#   make test       Tcl tests, logic reset test, layout rules, then signoff
+#                   run on every configuration in signoff/, then the pending list
+#   make crossings  block and AC benches at the range crossings, outside CI
+#   make mismatch   300 samples of cmrr, inject and ac at tt, outside CI
 #
 # One ngspice thread a run; signoff runs the benches.
 
-SHELL    := /bin/bash
-BUILD    := build
-IVERILOG ?= iverilog
-VVP      ?= vvp
-BENCHES  := ac ota_ol noise cmrr loop startup supply inject tran ecg \
-            leakage prcorner bias_op tmsw recover cm5mv
-CONFIGS  := $(wildcard signoff/*.toml)
-RUNS     := $(filter-out %.limits.toml,$(CONFIGS))
+SHELL      := /bin/bash
+BUILD      := build
+IVERILOG   ?= iverilog
+VVP        ?= vvp
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BENCHES    := ac ota_ol noise cmrr loop startup supply inject tran ecg \
+              leakage prcorner bias_op tmsw recover cm5mv overload cmstep
+DRAWN      := ota cmfb
+CONFIGS    := $(wildcard signoff/*.toml)
+RUNS       := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic netlists tt test tcltest rtltest signoff pending clean
+.PHONY: all logic netlists layout extracted rules tt test tcltest rtltest signoff \
+        pending crossings mismatch pictures clean
 
-all: logic netlists
+all: logic netlists layout extracted
 
 logic: $(BUILD)/tm_ctrl_cosim.vvp $(BUILD)/tm_ctrl_tb.vvp
 
@@ -37,7 +43,33 @@ netlists:
 	cd $(BUILD) && tclsh capnet_gen.tcl
 	cmp $(BUILD)/capnet.spice ip/capnet.spice
 
-tt: logic
+# Magic waits on its console after an error, hence the time-out and </dev/null.
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	LAYOUT_DIR=$(abspath $(BUILD)/layout) timeout 600 magic -dnull -noconsole \
+	    -rcfile $(MAGICRC) $< </dev/null
+
+# The macro's benches take the OTA's extraction with its parallel fingers
+# merged (tools/merge_fingers.tcl says why).
+extracted: $(BUILD)/extracted/ota_merged.spice
+
+$(BUILD)/extracted/ota_merged.spice: $(BUILD)/layout/ota.gds tools/merge_fingers.tcl
+	signoff extract signoff/ota.toml ota
+	tclsh tools/merge_fingers.tcl $(BUILD)/extracted/ota.spice $@
+
+rules: layout
+	$(PYTHON_EXE) tools/layout_rules.py $(DRAWN:%=$(BUILD)/layout/%.gds) \
+	    > $(BUILD)/layout_rules.log; status=$$?; \
+	    cat $(BUILD)/layout_rules.log; exit $$status
+
+pictures: layout
+	for cell in $(DRAWN); do \
+	    $(PYTHON_EXE) layout/png.py $$cell doc/$$cell.png || exit 1; \
+	done
+
+tt: all
 	@for b in $(BENCHES) pair_op settle_sw; do \
 	    echo "== $$b"; \
 	    TIMEFORMAT="cpu $$b: %U s user, %S s sys, %R s wall"; \
@@ -61,7 +93,16 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: tcltest rtltest signoff pending
+test: tcltest rtltest rules signoff pending
+
+# Studies outside CI: their results are recorded in doc/.
+crossings: all
+	tclsh tools/crossings.tcl studies/timbre_crossings.toml doc/crossings.rst
+
+mismatch: all
+	signoff sim studies/timbre_mismatch.toml cmrr inject ac --corner tt \
+	    --samples 300 --seed 1 --out $(BUILD)/mismatch
+	tclsh tools/mismatch_report.tcl studies/timbre_mismatch.toml $(BUILD)/mismatch doc/mismatch.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,83 @@
+#------------------------------------------------------------------------------
+# draw.tcl  painting helpers shared by the layout scripts
+#------------------------------------------------------------------------------
+# Coordinates are in um on the 5 nm grid. Cuts and ports are kept in lists
+# and painted last, so that no later wire paints over a cut of the top cell.
+
+array set metals {
+    via1 {metal1 metal2}
+    via2 {metal2 metal3}
+    via3 {metal3 metal4}
+    via4 {metal4 metal5}
+}
+
+proc snap {value} { return [expr {round($value * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
+        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# a box of half-sizes dx, dy about (x, y)
+proc patch {layer x y dx dy} {
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+# a cut, kept to be painted last
+proc cut {layer x y half} {
+    lappend ::cuts [list $layer $x $y $half]
+}
+
+# metal around a 0.2 um cut: 5 nm at the sides, 55 nm at the ends of dir
+proc enclose {layer x y dir} {
+    if {$dir eq "h"} {
+        patch $layer $x $y 0.155 0.105
+    } else {
+        patch $layer $x $y 0.105 0.155
+    }
+}
+
+proc via {kind x y {lower h} {upper h}} {
+    lassign $::metals($kind) bottom top
+    enclose $bottom $x $y $lower
+    enclose $top $x $y $upper
+    cut $kind $x $y 0.1
+}
+
+proc paint_cuts {} {
+    foreach entry $::cuts {
+        lassign $entry layer x y half
+        patch $layer $x $y $half $half
+    }
+}
+
+proc port_at {name layer x y} { lappend ::ports [list $name $layer $x $y] }
+
+proc paint_ports {} {
+    foreach entry $::ports {
+        lassign $entry name layer x y
+        patch $layer $x $y 0.1 0.1
+        label $name c $layer
+        port make
+    }
+}
+
+proc strip {x0 l k} { return [expr {$x0 + 0.51 + $k * ($l + 0.38)}] }
+
+proc row_width {nf l} { return [expr {1.02 + $nf * ($l + 0.38)}] }
+
+# Metal1 from the first or last strip to the ring beside it
+proc ring_tie {x_strip x_ring yc} {
+    rect metal1 $x_strip [expr {$yc - 0.2}] $x_ring [expr {$yc + 0.2}]
+}
