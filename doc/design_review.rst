@@ -4,9 +4,11 @@ Design review
 The project's review table. Part A holds the nine faults that a review of the
 plan found before the first netlist; the architecture already carried their
 fixes. Part B holds the cases of a second reading of the plan, each checked
-here by the shortest run that shows it. "Covered by" names the row and bench;
-the figures are from ``signoff run signoff/timbre.toml`` (``make test``) of
-2026-12-25 on the schematic, worst over tt, ss_cold and ff_hot unless stated.
+here by the shortest run that shows it, and part C the cases of a review of
+the first cut. "Covered by" names the row and bench; the figures are from
+``signoff run signoff/timbre.toml`` (``make test``) of 2026-12-25, with the
+OTA and the CMFB extracted and the other blocks on their schematics, worst
+over tt, ss_cold and ff_hot unless stated.
 
 A. Faults of the plan
 ---------------------
@@ -26,7 +28,7 @@ A. Faults of the plan
        shifts XP and adds shot noise.
      - high
      - sg13_hv_pmos input pair (no modelled gate current); DC feedback from
-       FBP/FBN, below the outputs, so XP/XN rest near 0.15 to 0.2 V.
+       FBP/FBN, below the outputs, so XP/XN rest near 0.1 V.
      - row leakage (4.9e-4 pA worst, ff_hot; the thin device prints 308 pA at
        tt in the same bench); ac.hp_hz; noise.
    * - 2
@@ -35,24 +37,24 @@ A. Faults of the plan
      - VCMFB drives only a control tail (XMTC, a third of the tail current)
        under the input pair; the main loads take a fixed bias; the DDA output
        is a diode.
-     - row pm_cm: 70.9 deg worst (ff_hot).
+     - row pm_cm: 52.6 deg worst (ff_hot).
    * - 3
      - Noise does not close at ff_hot with the first sizes.
      - high
      - Cin 40 pF, Cfb 400 fF, hv pair of 800/4 um, fHP at most 0.05 Hz at tt.
-     - row noise: 2.52 uVrms worst (ff_hot); pr_corner 0.011 Hz at tt. The
-       extracted core is not drawn yet (pending).
+     - row noise, from .noise on the extracted OTA and CMFB: 2.73 uVrms
+       worst (ff_hot); pr_corner 0.011 Hz at tt.
    * - 4
      - Midband gain read at one low frequency misses when fHP is high.
      - high
      - gain is the peak of the closed-loop gain; fHP kept low.
-     - row gain: 39.81 to 39.87 dB.
+     - row gain: 39.83 to 39.90 dB.
    * - 5
      - The injection row has no margin against loop-gain error.
      - medium
      - open-loop target 82 dB; parasitic across Cfb 2 fF (0.04 dB); step read
        100 us after the edge with the droop corrected.
-     - rows inject (-0.19 dB worst) and ota_gain (82.86 dB worst).
+     - rows inject (-0.16 dB worst) and ota_gain (83.05 dB worst).
    * - 6
      - A running CLK makes the long records too slow for CI.
      - medium
@@ -68,15 +70,15 @@ A. Faults of the plan
      - The DDA's linear range is far below the output swing.
      - medium
      - rppd degeneration (400 kOhm on 0.5 uA tails).
-     - row cm_5mv: 1.35 mV at tt but 100.2 mV at ss_cold, unmet and pending.
-       The input range over which the output CM stays within 30 mV at
-       ss_cold is not measured yet.
+     - row cm_5mv at every corner: 19.1 mV worst (ff_hot), after the DDA's
+       redesign of part C, case 11.
    * - 9
      - Tail headroom at slow MOS, 0 C, 1.08 V with 100 mVpp CM interference.
      - medium
-     - pair gates near 0.15 V at ss_cold.
-     - row function (tran with 100 mVpp of 50 Hz CM): 39.78 to 39.87 dB.
-       The crossing runs (slow MOS with fast rppd) are not run yet.
+     - pair gates near 0.1 V at ss_cold.
+     - row function (tran with 100 mVpp of 50 Hz CM): 39.76 to 39.90 dB;
+       the crossing of slow MOS with fast passives (ss_bcs) in
+       doc/crossings.rst.
 
 B. Cases of the second reading
 ------------------------------
@@ -94,20 +96,23 @@ B. Cases of the second reading
        outputs latch at VDD; the CMFB's control share cannot release them.
      - recover.sp without a reset (first version, tt) ended with both
        outputs 48.5 mV above VCM at 50 ms, not at VDD. With the
-       reset held through the ramp: recover row, 27.1 mV worst (ff_hot).
+       reset held through the ramp: recover row, 13.8 mV worst (ff_hot).
      - Fixed: the CMFB's high-CM detector drives pull-ups on both first-stage
-       outputs (VPU), and SETTLE holds XP/XN during the reset. The CM-step
-       case on the body is not run yet.
+       outputs (VPU), and SETTLE holds XP/XN during the reset. A 100 mV
+       body CM step without a reset keeps both outputs within 30 mV of VCM
+       (rows cm_step, cm_step_end).
    * - 2
      - The summing nodes recover through the pseudo-resistors far more slowly
        than fHP suggests, since R must charge the whole 49 pF.
      - recover.sp without a reset at tt: the outputs were still 48.5 mV
        above VCM at 50 ms. With SETTLE held by the reset: recover row,
-       1.2 mV at tt, 27.1 mV worst (ff_hot).
+       2.2 mV at tt, 13.8 mV worst (ff_hot).
      - Fixed for power-up and for any overload that the host follows by a
        reset: SETTLE (EN4) ties XP/XN to FBP/FBN through a thick-oxide
-       switch until CLK edge 4 after RST_N rises. Recovery after an overload
-       without a reset is not simulated; the datasheet states the reset rule.
+       switch until CLK edge 4 after RST_N rises. Rows overload_gain and
+       overload_cm cover a 300 mV electrode step followed by a 10 ms reset;
+       recovery without a reset is left to the pseudo-resistors, and the
+       datasheet states the reset rule.
    * - 3
      - A tester resting TSTEP at 0 V saturates the amplifier when TM_INJ is
        asserted, and a bench resting it at VCM hides this.
@@ -124,3 +129,67 @@ B. Cases of the second reading
      - Fixed: RST_N clears EN asynchronously; the rule of 4 CLK edges after a
        pin change or a reset release is stated in rtl/tm_ctrl.sv and the
        datasheet.
+
+C. Cases of the review of the first cut
+---------------------------------------
+
+A reader with no part in the design read the first cut's netlists, logic and
+benches, and independent runs at the specification's crossings added the
+rest. Each case is listed with its fix and the row that covers it; the
+figures are from ``signoff run signoff/timbre.toml`` unless another run is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 10
+     - The AC benches start from ngspice's DC solution, in which XP and XN
+       are held only by femtosiemens; at slow MOS, 1.32 V, 0 C it put XP
+       295 mV above FBP and hp_hz printed 65 Hz.
+     - high
+     - The AC benches settle 1 ms with SETTLE asserted and solve the
+       operating point from there, with no transient fallback
+       (doc/failures.rst, failures 9, 10 and 16). No element was added.
+     - rows op_ac, op_ota_ol, op_noise, op_loop: 4.43 mV worst (ss_cold),
+       the summing nodes' true leakage balance; op_* of the transient
+       benches: 0.025 mV worst.
+   * - 11
+     - The DDA's pairs sense the outputs directly and lose their tails'
+       headroom 0.25 V above VCM at 1.08 V; the output CM at rest sits 23
+       to 27 mV off VCM.
+     - high
+     - Sense followers and a replica follower on VCM (failure 12), a DUM
+       diode matching REF, 6 um PMOS copies, and summing nodes nearer
+       ground (failure 13).
+     - rows cm_5mv at every corner (19.1 mV worst) and cm_rest (13.8 mV
+       worst, limit 15).
+   * - 12
+     - The settle state lasts the reset pulse and 4 CLK edges, but a lifted
+       summing node slews down through the follower's sink; at a fast CLK it
+       is released far from FBP.
+     - high
+     - The summing nodes settle during the reset pulse itself; the
+       datasheet states the minimum reset pulse (10 ms, set by the
+       electrode's own settling) and the fastest CLK (10 MHz). A pull-down
+       on FBP was tried and dropped (failure 11).
+     - rows overload_gain and overload_cm: a 300 mV electrode step, a
+       10 ms reset and 4 edges at 10 MHz, at every corner.
+   * - 13
+     - SETTLE falls on the edge on which SHORT or INJECT closes.
+     - medium
+     - Not changed in this cut; the logic's sequence is reworked with its
+       self-checking bench.
+     - signoff/pending.
+   * - 14
+     - Wet electrodes carry up to 300 mV of DC offset; no bench holds one.
+     - medium
+     - Nothing in the circuit; the mechanism of the power-up case is in
+       failure 15.
+     - row offset_gain: tran with +300 mV and -300 mV settled before RST_N
+       rises, at every corner.

@@ -147,3 +147,243 @@ Fix
    drives the capacitor network. The waveforms of recover.sp at ss_cold
    (v(xdut.settle) against v(vdd)) now show SETTLE following VDD through the
    ramp, XP equal to FBP (0.146 V) from 1 ms, and SETTLE falling at 2.04 ms.
+
+9. The AC benches' operating point lost the summing nodes
+---------------------------------------------------------
+
+Seen
+   ``signoff sim studies/timbre_crossings.toml ac --corner ss_hi_cold`` (slow
+   MOS, 1.32 V, 0 C) solved the operating point only through ngspice's
+   transient fallback and left XP 294.6 mV above FBP: hp_hz printed 64.6 Hz
+   and no row saw it.
+
+Cause
+   At 0 C the pseudo-resistors and the switch conduct a few fS, while the
+   input devices' gate current carries rounding noise of about 2e-18 A. XP
+   and XN then have no well-conditioned DC solution: Newton's steps on them
+   stay near 0.3 mV, above its tolerance, gmin and source stepping fail, and
+   the fallback's 10 us transient leaves the summing nodes where the start
+   put them. A nodeset of every node at the right answer still did not
+   converge with the default vntol and abstol.
+
+Fix
+   benches/inc/settle_op.ctl: the deck runs 1 ms with SETTLE asserted, as a
+   reset leaves the macro, copies the levels reached into nodesets, clears
+   SETTLE and solves again with vntol = 0.5 mV and abstol = 100 pA and with no
+   transient fallback, so a failed solve stops the bench. Every bench prints
+   settle_mv, the larger distance of XP from FBP and of XN from FBN, and rows
+   op_* hold it at 5 mV.
+
+10. The summing nodes rested 6.6 mV below FBP at ss_cold
+-------------------------------------------------------
+
+Seen
+   With the operating point of failure 9, ``signoff sim signoff/timbre.toml
+   ac --corner ss_cold`` printed settle_mv = 6.69 mV (tt 2.40 mV, ff_hot
+   0.17 mV); rows op_ac, op_ota_ol, op_noise and op_loop missed 5 mV there.
+
+Cause
+   The figure is the true DC balance, not a solver fault. The NMOS diode's
+   source and the settle switch's drain are n+ junctions on XP that leak
+   about 1.3e-17 A each to the substrate at 0 C, and the pseudo-resistor
+   conducts so little below FBP that the balance lay 6.6 mV down. A reset
+   leaves XP at FBP, and the node drifts there over hours (C/G near 1e4 s).
+
+Attempts not adopted
+   1. The NMOS diode replaced by a second thick-oxide PMOS diode in FBP's
+      well (gate and drain on XP): settle_mv 3.65 mV at ss_cold, but its
+      gate adds about 10 fF from XP to FBP, in effect across Cfb, and
+      inject.err_db fell from -0.19 to -0.296 dB at ff_hot, against 0.3.
+   2. No settle switch; the NMOS diode's gate lifted to VDD while SETTLE is
+      high, so that only one n+ junction sits on XP: 4.86 mV at ss_cold, but
+      without the switch's off-state conductance the solve of failure 9 did
+      not converge at ss_cold and at slow MOS with bcs passives.
+   3. A wider NMOS diode (0.6 and 1.2 um): the junction grows with the
+      conductance, and the balance moved further, to 9.6 and 14.5 mV at
+      ss_cold in a one-element bench.
+
+Fix
+   The level-shift followers are stacks of two 1/8 um devices, so the
+   summing nodes rest near 0.09 V instead of 0.15 V at ss_cold. The NMOS
+   diode's source then sits closer to its body, it conducts more below FBP,
+   and settle_mv is 4.43 mV at ss_cold (tt 1.20 mV, ff_hot 0.08 mV). The
+   same change gives the fixed tail more headroom (failure 13).
+
+11. A settle pull-down on FBP broke the injection gain
+------------------------------------------------------
+
+Seen
+   A 4 uA pull-down on FBP while SETTLE is high, meant to slew a lifted
+   summing node faster than the follower's 0.5 uA sink, made
+   ``signoff sim signoff/timbre.toml inject --corner ff_hot`` print
+   -0.66 dB (-0.19 dB before).
+
+Cause
+   The extra current lowers FBP by the follower's larger VGS while SETTLE
+   holds XP to it, so XP was released tens of millivolts below FBP's
+   normal-mode level and the pseudo-resistor then conducted far from rest.
+
+Fix
+   No pull-down. The summing nodes settle during the reset pulse itself,
+   whose minimum length the datasheet states (row overload_gain), so the
+   settled state does not depend on the CLK rate.
+
+12. The DDA's pairs had no headroom above VCM
+---------------------------------------------
+
+Seen
+   cm_5mv was 100.2 mV at ss_cold: the PMOS sense pairs took the outputs
+   directly, and an output 0.25 V above VCM at 1.08 V left their tails out
+   of saturation.
+
+Fix
+   Sense followers (wide sg13_lv_nmos at 0.25 uA) shift OUTP and OUTN down by
+   0.15 to 0.2 V against a matching follower on VCM, and the pairs compare
+   those. ``signoff sim signoff/timbre.toml cm5mv --corner ss_cold`` then
+   prints 22.7 mV (ff_hot 17.5 mV, tt 3.8 mV).
+
+13. The output CM sat 20 to 33 mV off VCM at the corners
+--------------------------------------------------------
+
+Seen
+   ac.cm_rest_mv 21.8 mV at ss_cold and 27.1 mV at ff_hot, 33.2 mV at ff_hot
+   with the followers of failure 12.
+
+Cause
+   The DDA's output is a diode, so the output CM moves by its linear range
+   (about 0.25 V) times the error of the control current it must deliver.
+   That current is the loads' current less the fixed tail, both copies of
+   IB_OTA, and the DDA's balance current is a copy of IB_CMFB. With 2 um
+   PMOS copies the drain-voltage differences moved these ratios by 6 to 8%
+   over the corners. A separate error came from the pairs' output devices,
+   which drained to VSS while the VCM devices drained into the REF diode.
+
+Fix
+   The pairs' output devices drain into DUM, a copy of the REF diode; every
+   PMOS copy in the OTA and the CMFB is 6 um long; and the followers of
+   failure 10 lower the summing nodes, which lifts the fixed tail's VSD at
+   ss_cold from 0.24 to 0.28 V. cm_rest is then 2.2 mV at tt, 13.0 mV at
+   ss_cold and 13.8 mV at ff_hot.
+
+Attempts not adopted
+   1. Control tail 8 uA and fixed tail 4 uA: ss_cold 1.7 mV, but tt 20 mV
+      and ff_hot 42 mV in cm5mv.
+   2. The REF current less a fixed 0.75 uA, mirrored 16 times: 25 to 31 mV
+      everywhere and pm_cm 15 to 35 deg.
+   3. All of the tail on VCMFB: pm_cm 5 to 19 deg.
+   4. Control and fixed tails of 6 uA each: pm_cm 36 deg at ff_hot.
+   5. REF mirrors 8 um long: ss_cold 17.3 mV.
+
+14. The overload bench read the sine's phase as an offset
+---------------------------------------------------------
+
+Seen
+   The first overload.sp printed both outputs 30 to 45 mV from VCM after the
+   reset, whatever the reset's length.
+
+Cause
+   Two effects of the bench, not of the macro. The 100 Hz sine ran through
+   the reset, and the capacitors sampled its value at the release, which the
+   outputs then carried times 100. And SETTLE's step on the summing node
+   reaches INP through Cin, which the electrode (51 kOhm with 47 nF, 2.4 ms)
+   settles only after the release when the pulse is short.
+
+Fix
+   The sine starts 1 ms after the release, and the minimum reset pulse is
+   10 ms, four electrode time constants: both outputs are then within
+   16.0 mV of VCM at ss_cold (the output CM's static offset of failure 13).
+
+15. Electrode offset at power-up
+--------------------------------
+
+Seen
+   A run with 300 mV of differential electrode offset present from the start
+   of the supply ramp once stopped with "timestep too small" at tt. In this
+   cut a copy of ecg.sp shortened to 20 ms, with the offset as two DC
+   sources and with uic, did not stop, but both outputs were at the rails
+   18 ms after the release (0.058 and 0.977 V).
+
+Cause
+   With uic every capacitor starts at 0 V, so INP starts at the body plus
+   150 mV while VDD is still 0. The p+ drains of the input short switches
+   (sg13_lv_pmos in tmsw, n-well on VDD) are then forward biased by 0.65 V
+   and draw the electrodes' charge into the supply through 51 kOhm. The
+   electrodes recover with 51 kOhm and 47 nF after VDD is up; INP - INN was
+   still 27 mV short of 300 mV at 3 ms, and after the release the outputs
+   follow that recovery times 100. The exponential junction current at the
+   ramp is the likely cause of the time-step failure.
+
+Fix
+   None in the circuit: the outputs follow the electrode, as they must. The
+   datasheet asks the host to hold RST_N until the electrodes have settled,
+   and row offset_gain runs the transient with the offset settled before
+   RST_N rises (39.87 dB at tt).
+
+16. The extracted OTA had no operating point at ss_cold
+-------------------------------------------------------
+
+Seen
+   With the drawn OTA in every bench, the AC benches' normal-mode solve of
+   failure 9 failed at ss_cold, and the direct Newton run ended in NaN.
+
+Cause
+   Magic extracts each of the input pair's eighty fingers as a device of its
+   own, and each adds its gate-current rounding noise to XP or XN. Summed,
+   it moves the summing nodes by millivolts at 0 C, and no tolerance up to
+   10 mV let the solve end reliably. Merging the fingers back into one
+   instance by hand made the same solve converge with 0.5 mV.
+
+Fix
+   tools/merge_fingers.tcl writes the extraction with every set of parallel
+   MOS fingers (same terminals, model and length) as one instance with
+   summed widths, areas and perimeters and ng set to their count, and the
+   macro's benches simulate that netlist (signoff/timbre.toml, key
+   extracted). The capacitors are copied unchanged.
+
+17. PMOS fingers beyond the model's range
+-----------------------------------------
+
+Seen
+   The first 6 um bias copies of failure 13 used 12 um fingers, past the
+   kit model's 10 um a finger.
+
+Fix
+   8 um fingers in the OTA (ng 3, 12 and 24) and the same finger for the
+   VCMFB diode in the CMFB. A first CMFB cut with 6 um fingers there moved
+   the output CM by 4.4 mV against the OTA's 8 um control tail, so the two
+   sides of that ratio keep one finger.
+
+Layout
+------
+
+Problems met while drawing the OTA (layout/ota.tcl) and the CMFB
+(layout/cmfb.tcl), each with its fix:
+
+- With ``guard 1`` and one gate contact the generator puts the ring too
+  close to the gate (pSD.i, pSD.j): both gate contacts are kept.
+- The Metal1 on an rppd contact head is below the minimum area (M1.d):
+  0.46 x 0.36 um of Metal1 is painted over each head.
+- Magic writes the rppd body as PolyRes alone, so an EXTBlock grown from
+  GatPoly missed it: EXTBlock is grown from the union of both by 0.18 um,
+  and the gaps between folded fingers are closed.
+- cap_cmim silently clamps w and l to 30 um: the scripts pass wmax and lmax.
+- A Metal2 strap 0.105 um below a dummy's gate pad failed M2.b as a notch:
+  it is 0.425 um away.
+- Facing XP and XN buses of neighbouring pair rows coupled 161 fF: the rows
+  take their gates from alternate sides, which leaves 96 fF.
+- Two rppd of the same parameters share one cell, and the generator redrew
+  the first: the second is drawn without the contacts on its shared side.
+- The generator stops a folded rppd's far head 0.13 um short of its body,
+  which LVS saw as an open resistor: the scripts paint the gap in the top
+  cell and cut SalBlock back to the body.
+- Magic measures a folded resistor along its centre line, 0.48 um longer a
+  bend: the CMFB's fingers are 14.92 um so that 50 of them give 769.92 um.
+- Port labels on a via position moved to the via layer: ports sit at a
+  track's end.
+- Port markers left at old track heights split OUTP and OUTN in LVS: every
+  port takes its height from the track table.
+- Three-finger copies cannot share drain strips in one row, and one row of
+  XMT, XM8 and XM9 cannot be common-centroid: two source rows, the upper
+  the lower reversed, share one centroid.
+- Two rings sharing one edge between rows put their contact bars out of
+  step (CntB.*): the rings stand 0.6 um apart.
