@@ -99,10 +99,14 @@ test: tcltest rtltest rules signoff pending
 crossings: all
 	tclsh tools/crossings.tcl studies/timbre_crossings.toml doc/crossings.rst
 
+# A sample whose run fails makes signoff sim exit non-zero; the record is
+# written all the same, with that sample listed, and the target then fails.
 mismatch: all
 	signoff sim studies/timbre_mismatch.toml cmrr inject ac --corner tt \
-	    --samples 300 --seed 1 --out $(BUILD)/mismatch
-	tclsh tools/mismatch_report.tcl studies/timbre_mismatch.toml $(BUILD)/mismatch doc/mismatch.rst
+	    --samples 300 --seed 1 --out $(BUILD)/mismatch; status=$$?; \
+	    tclsh tools/mismatch_report.tcl studies/timbre_mismatch.toml \
+	        $(BUILD)/mismatch doc/mismatch.rst || exit 1; \
+	    exit $$status
 
 clean:
 	rm -rf $(BUILD)
