@@ -165,8 +165,26 @@ from the GDS that the layout scripts build.
 -------------------------
 
 The benches of every block and the AC benches were run once at seven
-crossings of the specification's ranges (``make crossings``); doc/crossings.rst
-holds every figure and every miss. ``make mismatch`` ran 300 samples of the
-cmrr, inject and ac benches at tt with seeds other than CI's; doc/mismatch.rst
-holds the worst and median sample, every failed sample and every run that
-needed ngspice's transient fallback.
+crossings of the specification's ranges (``make crossings``); no row missed,
+and doc/crossings.rst holds every figure. ``make mismatch`` ran 300 samples of
+the cmrr, inject and ac benches at tt with seeds other than CI's;
+doc/mismatch.rst holds the worst and median sample, every failed sample and
+every run that needed ngspice's transient fallback. The figures below are
+from those two runs of 2026-12-25.
+
+====================================  ==============================  ===============
+quantity                              figure                          run
+====================================  ==============================  ===============
+CMRR at 50 Hz, 300 samples            72.1 dB worst, 75.7 dB median   make mismatch
+midband gain, 300 samples             39.871 to 39.891 dB             make mismatch
+injection error, 294 samples          -0.104 to -0.143 dB             make mismatch
+output CM at rest, crossings          3.8 to 14.8 mV                  make crossings
+CM phase margin, crossings            55.3 to 61.7 deg                make crossings
+input noise, crossings                1.87 to 2.56 uVrms              make crossings
+high-pass corner at 70 C, crossings   0.08 to 0.80 Hz                 make crossings
+====================================  ==============================  ===============
+
+Six inject samples of the mismatch run failed in the bench's start, not in
+the macro: their operating point, solved with the logic's outputs still low,
+came from ngspice's transient fallback, and one of them began with XP near
+3 V (signoff/pending, logic_bench_start).

@@ -64,7 +64,7 @@ XMY1   DUM    DUM    SY    VSS  sg13_lv_nmos w=4u   l=4u  ng=1
 XMY2   SY     DUM    VSS   VSS  sg13_lv_nmos w=1u   l=4u  ng=1
 
 * VCMFB is a PMOS diode carrying the REF copy, so the OTA's control tail
-* (four times its width, same length) rises with the output CM
+* (four times its width, with the same 8/6 um finger) rises with the output CM
 XMS1   VCMFB  REF    SS    VSS  sg13_lv_nmos w=4u   l=4u  ng=1
 XMS2   SS     REF    VSS   VSS  sg13_lv_nmos w=1u   l=4u  ng=1
 XMD    VCMFB  VCMFB  VDD   VDD  sg13_lv_pmos w=24u  l=6u  ng=3

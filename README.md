@@ -119,7 +119,18 @@ The benches that take the logic through d_cosim start from an operating
 point with the logic's outputs still low, which ngspice sometimes reaches
 only by its transient fallback (signoff notes it for cmrr); each such bench
 then holds RST_N low for 200 us, and op_* show the summing nodes settled at
-the end of it.
+the end of it. In the mismatch study below that start failed in 6 of 300
+inject runs, which signoff/pending lists as logic_bench_start.
+
+Two studies run outside CI. `make crossings` (doc/crossings.rst, 2 min 37 s
+of wall time) ran the block benches and the AC benches at seven crossings of
+the ranges; no row missed there, the worst being cm_rest 14.8 mV and the
+hp_70c stretch row 0.80 Hz (ff_wcs and ff_hi_cold), op_loop 4.25 mV
+(ss_lo_cold) and pm_cm 55.3 deg (ss_bcs). `make mismatch` (doc/mismatch.rst,
+19 min of wall time) ran 300 samples at tt with seeds apart from CI's: CMRR
+72.1 dB worst (median 75.7 dB), gain 39.871 to 39.891 dB, injection error
+-0.104 to -0.143 dB in 294 samples; one inject sample printed -15.3 dB from a
+start with XP near 3 V, and 5 gave no value, all from the start above.
 
 ## Commands
 
