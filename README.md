@@ -190,7 +190,9 @@ runs), ota_ol 8.9, noise 11.4, loop 12.0, tran 39.2 (three runs), cm5mv
 16.7, supply 8.0, overload 18.5, cmstep 20.2 (three runs). The whole
 `signoff run signoff/timbre.toml` took 3 min 9 s of wall time and 15 min 22 s
 of CPU time on 8 cores, planted fault included. The whole CI run (.ci/run on
-a clean clone with an empty HOME) is recorded below.
+a clean clone with an empty HOME) took 307 s of wall time on 2026-12-25, the
+three configurations, their two planted faults and the layout build
+included.
 
 ## Documents
 
