@@ -3,8 +3,8 @@ timbre-exg recovery from a body common-mode step
 * cmstep.sp  100 mV step of the body common mode, no reset
 *------------------------------------------------------------------------------
 * After the settle state the macro runs in normal mode with both electrodes
-* at the body. At 5 ms the body moves by cm_step (1 us edge) and stays, and no
-* reset follows. The figure recover_ms is the time from the step until both
+* at the body. At 5 ms both electrodes move by cm_step against VCM (1 us
+* edge), as when the body's potential shifts, and stay; no reset follows. The figure recover_ms is the time from the step until both
 * outputs are back within 30 mV of VCM for good; end_dev_mv is the larger
 * distance of either output from VCM at the end of the run.
 
@@ -14,6 +14,7 @@ timbre-exg recovery from a body common-mode step
 .include $ROOT/benches/inc/release.inc
 RTSTEP TSTEP  VCM    1k
 
+* one step source for both electrodes
 VSTEP  ELP     BODY  pwl(0 0 5m 0 5.001m {cm_step})
 RSTEP  ELN     ELP   1m
 
