@@ -9,10 +9,16 @@
 // the pins static, EN reaches the decoded mode on edge 4. A pin that changes
 // close to an edge can be taken one edge later.
 //
-// EN[4] is SETTLE, which ties the summing nodes to the feedback nodes. RST_N
-// low sets it without CLK, and it clears on edge 4 after RST_N is released,
-// the same edge on which EN reaches the decoded mode. A host that stops CLK
-// gives at least 4 edges after a pin change or a reset release.
+// EN[4] is SETTLE, which ties the summing nodes to the feedback nodes.
+//   - RST_N low sets it without CLK. After the release it clears on edge 4
+//     if the decoded mode leaves SHORT and INJECT open.
+//   - A change that opens or closes SHORT or INJECT moves the inputs, so
+//     SETTLE is set on edge 3, with the break, and clears on edge 516, the
+//     512th edge after the enables are final. The same holds after a reset
+//     release into a mode with SHORT or INJECT closed.
+// A further change of SHORT or INJECT during the count starts it again. A
+// host that stops CLK gives at least 4 edges after a pin change or a reset
+// release, and 516 when SHORT or INJECT changes.
 module tm_ctrl (
     input  logic       CLK,
     input  logic       RST_N,
@@ -27,11 +33,18 @@ module tm_ctrl (
     localparam int MON_CM   = 2;
     localparam int MON_BIAS = 3;
 
+    // edges from the final enables to the end of SETTLE after a mode change
+    localparam int SETTLE_EDGES = 512;
+
     logic [2:0] pins_meta;
     logic [2:0] pins_sync;
     logic [3:0] target;
     logic [3:0] target_q;
-    logic [1:0] settle_cnt;
+    logic [8:0] settle_cnt;
+    logic [8:0] settle_last;
+    logic       settle_long;
+    logic       moving;
+    logic       moving_q;
 
     // two-flop synchronisers
     // Only pins_meta can go metastable at reset release, because every later
@@ -82,18 +95,30 @@ module tm_ctrl (
         end
     end
 
-    // settle after reset
-    // The counter counts edges 1 to 3 after release and SETTLE falls on edge
-    // 4. At release the first edge can be missed; only bit 0 changes on it,
-    // so SETTLE then falls one edge later, never earlier.
+    // settle after reset and around moves of the inputs
+    // moving is set before edge 3 of a change of SHORT or INJECT, and
+    // moving_q carries it to edge 4, so the count restarts on both edges
+    // whether the change opens or closes a switch.
+    assign moving      = (target[INJECT:SHORT] != target_q[INJECT:SHORT]);
+    assign settle_last = settle_long ? 9'(SETTLE_EDGES - 1) : 9'd3;
+
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            settle_cnt <= '0;
-            EN[4]      <= 1'b1;
+            settle_cnt  <= '0;
+            settle_long <= 1'b0;
+            moving_q    <= 1'b0;
+            EN[4]       <= 1'b1;
         end else begin
-            if (settle_cnt != 2'd3)
-                settle_cnt <= settle_cnt + 2'd1;
-            EN[4] <= (settle_cnt != 2'd3);
+            moving_q <= moving;
+            if (moving || moving_q) begin
+                settle_cnt  <= '0;
+                settle_long <= 1'b1;
+                EN[4]       <= 1'b1;
+            end else begin
+                if (settle_cnt != settle_last)
+                    settle_cnt <= settle_cnt + 9'd1;
+                EN[4] <= (settle_cnt != settle_last);
+            end
         end
     end
 

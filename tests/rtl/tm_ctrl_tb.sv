@@ -1,5 +1,5 @@
 //------------------------------------------------------------------------------
-// tm_ctrl_tb.sv  reset without CLK, and mode changes with exactly 4 edges
+// tm_ctrl_tb.sv  reset without CLK, mode changes with exact edge counts
 //------------------------------------------------------------------------------
 `timescale 1ns/1ps
 
@@ -50,6 +50,15 @@ module tm_ctrl_tb;
         expect_en(at4, {what, ", edge 4"});
     endtask
 
+    // After a change of SHORT or INJECT: SETTLE still set after edge 515 and
+    // clear after edge 516, with CLK stopped between the checks.
+    task automatic release_settle(input logic [3:0] mode, input string what);
+        #100 edges(511);
+        expect_en({1'b1, mode}, {what, ", edge 515"});
+        edges(1);
+        expect_en({1'b0, mode}, {what, ", edge 516"});
+    endtask
+
     initial begin
         // power-up with CLK stopped: RST_N goes from unknown to low, and
         // gives normal mode and SETTLE with no clock edge at all
@@ -60,29 +69,45 @@ module tm_ctrl_tb;
         #10 rst_n = 1'b1;
         change(5'b10000, 5'b00000, "release");
 
-        // into short mode; CLK then stops and the mode holds
+        // into short mode: SETTLE set with the break on edge 3, held 512
+        // edges after SHORT closes; CLK then stops and the mode holds
         tm_short = 1'b1;
-        change(5'b00000, 5'b00001, "short");
+        change(5'b10000, 5'b10001, "short");
+        release_settle(4'b0001, "short");
         #1000 expect_en(5'b00001, "short held with CLK stopped");
 
-        // back to normal: short clears by edge 3
+        // back to normal: short clears by edge 3, SETTLE around the move
         tm_short = 1'b0;
-        change(5'b00000, 5'b00000, "normal");
+        change(5'b10000, 5'b10000, "normal");
+        release_settle(4'b0000, "normal");
 
         // inject: short and inject set together on edge 4
         tm_inj = 1'b1;
-        change(5'b00000, 5'b00011, "inject");
+        change(5'b10000, 5'b10011, "inject");
+        release_settle(4'b0011, "inject");
 
         // inject to monitor CM: old enables clear one edge before new set
         tm_inj = 1'b0;
         tm_mon = 1'b1;
-        change(5'b00000, 5'b00100, "monitor CM");
+        change(5'b10000, 5'b10100, "monitor CM");
+        release_settle(4'b0100, "monitor CM");
+
+        // monitor CM to monitor bias: SHORT closes, so SETTLE again
+        tm_inj = 1'b1;
+        change(5'b10000, 5'b11001, "monitor bias");
+        release_settle(4'b1001, "monitor bias");
+
+        // monitor bias to short: SHORT stays closed, no SETTLE
+        tm_short = 1'b1;
+        tm_inj = 1'b0;
+        tm_mon = 1'b0;
+        change(5'b00001, 5'b00001, "short from monitor bias");
+        tm_short = 1'b0;
 
         // reset with CLK stopped clears the mode and sets SETTLE at once
         #100 rst_n = 1'b0;
         #10 expect_en(5'b10000, "reset with CLK stopped");
         #100 rst_n = 1'b1;
-        tm_mon = 1'b0;
 
         $display("failures = %0d", failures);
         $finish;
