@@ -30,5 +30,6 @@ meas ac hp_hz when gain=edge rise=1
 echo "gain_db = $&gain_db"
 echo "lp_hz = $&lp_hz"
 echo "hp_hz = $&hp_hz"
+wrdata ac_gain.dat gain
 .endc
 .end

@@ -18,6 +18,7 @@ timbre-exg common-mode rejection at 50 Hz
 
 .include $ROOT/benches/inc/frontend.inc
 .include $ROOT/benches/inc/logic.inc
+.include $ROOT/benches/inc/reset_op.inc
 
 * logic: reset, six CLK edges after release, test pins low
 .param t_release = 200u
@@ -39,30 +40,30 @@ CIMB   INP    xdut.xp 20f
 VSUPPLY VSUP   0     {vdd}
 
 * correlation products
-BOS    OS      0  v = (v(outp) - v(outn)) * sin(2 * pi * 20 * time)
-BOC    OC      0  v = (v(outp) - v(outn)) * cos(2 * pi * 20 * time)
-BIS    IS      0  v = (v(elp) - v(eln)) * sin(2 * pi * 20 * time)
-BIC    IC      0  v = (v(elp) - v(eln)) * cos(2 * pi * 20 * time)
-BCS    CS      0  v = (v(outp) - v(outn)) * sin(2 * pi * 50 * time)
-BCC    CC      0  v = (v(outp) - v(outn)) * cos(2 * pi * 50 * time)
+.param f_corr = 20
+BOUTD  OUTD    0  v = v(outp) - v(outn)
+BIND   IND     0  v = v(elp) - v(eln)
+.include $ROOT/benches/inc/correlate.inc
+BCS    CS      0  v = v(outd) * sin(2 * pi * 50 * time)
+BCC    CC      0  v = v(outd) * cos(2 * pi * 50 * time)
 BBS    BS      0  v = v(cmi) * sin(2 * pi * 50 * time)
 BBC    BC      0  v = v(cmi) * cos(2 * pi * 50 * time)
 
 .options method=gear
 
+.csparam corr_from = 100m
+.csparam corr_to = 200m
+
 .control
 tran 50u 200m
 let tsettle = 235u
 .include $ROOT/benches/inc/settle_read.ctl
-meas tran os integ v(os) from=100m to=200m
-meas tran oc integ v(oc) from=100m to=200m
-meas tran is integ v(is) from=100m to=200m
-meas tran ic integ v(ic) from=100m to=200m
+.include $ROOT/benches/inc/correlate.ctl
 meas tran cs integ v(cs) from=100m to=200m
 meas tran cc integ v(cc) from=100m to=200m
 meas tran bs integ v(bs) from=100m to=200m
 meas tran bc integ v(bc) from=100m to=200m
-let adm = sqrt(os^2 + oc^2) / sqrt(is^2 + ic^2)
+let adm = corr_gain
 let acm = sqrt(cs^2 + cc^2) / sqrt(bs^2 + bc^2)
 let cmrr_db = db(adm / acm)
 let adm_db = db(adm)

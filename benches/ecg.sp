@@ -5,9 +5,11 @@ timbre-exg ECG-like record on transistors
 * The run starts with every node at 0 V and the supply ramping to {vdd} over
 * 1 ms. RST_N is held low through the ramp with CLK stopped, released at 2 ms,
 * and six CLK edges follow; SETTLE, set by the reset, holds the summing nodes
-* at the feedback nodes until the fourth. CLK then stays low for the record. The gain is
-* the least-squares slope of the differential output against the
-* differential electrode voltage over 0.2 s to 1.2 s, means removed.
+* at the feedback nodes until the fourth. CLK then stays low for the record.
+* The gain is the least-squares slope of the differential output against the
+* differential electrode voltage over 0.2 s to 1.2 s, means removed; every
+* integral is divided by the window's length, so the slope holds for any
+* window and with a DC part in either signal.
 
 .include $ROOT/benches/inc/frontend.inc
 .include $ROOT/benches/inc/logic.inc
@@ -39,19 +41,26 @@ BXX    XX      0  v = v(vind) * v(vind)
 
 .options method=gear reltol=1e-4
 
+.csparam fit_from = 0.2
+.csparam fit_to = 1.2
+
 .control
 tran 0.5m 1.2 0 0.5m uic
 let tsettle = 2.035m
 .include $ROOT/benches/inc/settle_read.ctl
-meas tran sy  integ v(voutd) from=0.2 to=1.2
-meas tran sx  integ v(vind)  from=0.2 to=1.2
-meas tran sxy integ v(xy)    from=0.2 to=1.2
-meas tran sxx integ v(xx)    from=0.2 to=1.2
-meas tran vin_pp pp v(vind)  from=0.2 to=1.2
-let slope = (sxy - sx * sy) / (sxx - sx * sx)
+meas tran sy  integ v(voutd) from=$&fit_from to=$&fit_to
+meas tran sx  integ v(vind)  from=$&fit_from to=$&fit_to
+meas tran sxy integ v(xy)    from=$&fit_from to=$&fit_to
+meas tran sxx integ v(xx)    from=$&fit_from to=$&fit_to
+meas tran vin_pp pp v(vind)  from=$&fit_from to=$&fit_to
+let window = fit_to - fit_from
+let mean_x = sx / window
+let mean_y = sy / window
+let slope = (sxy / window - mean_x * mean_y) / (sxx / window - mean_x * mean_x)
 let gain_db = db(abs(slope))
 let vin_pp_mv = vin_pp * 1000
 echo "vin_pp_mv = $&vin_pp_mv"
 echo "gain_db = $&gain_db"
+wrdata ecg.dat v(vind) v(voutd)
 .endc
 .end

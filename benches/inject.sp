@@ -2,27 +2,34 @@ timbre-exg test-injection gain
 *------------------------------------------------------------------------------
 * inject.sp  25 mV tester step through Ctest, logic and switches acting
 *------------------------------------------------------------------------------
-* TM_INJ is asserted after reset and CLK stops once EN has settled. TSTEP
-* rests at VCM + tstep_offset and steps up by 25 mV at 400 us with a 1 us
-* edge from a 50 Ohm tester. The step is read 100 us after the edge (25
-* settling time constants at the slowest corner) and the high-pass droop is
-* removed by extrapolating the slope from 100 us to 200 us back to the edge.
+* TM_INJ is asserted before the reset's first CLK edge, so inject mode is
+* entered with the release: 4 edges at 100 kHz, then, t_hold after edge 4,
+* the last of 512 edges at 10 MHz ends SETTLE, and CLK stops. TSTEP rests at
+* VCM + tstep_offset and steps up by 25 mV 110 us later with a 1 us edge
+* from a 50 Ohm tester. The step is read 100 us after the edge (25 settling
+* time constants at the slowest corner) and the high-pass droop is removed
+* by extrapolating the slope from 100 us to 200 us back to the edge.
 
 .param tstep_offset = 0
+.param t_hold = 12m
 
 .include $ROOT/benches/inc/frontend.inc
 .include $ROOT/benches/inc/logic.inc
+.include $ROOT/benches/inc/reset_op.inc
 
-* logic: reset, then TM_INJ with a burst of six CLK edges
+* logic: reset, then TM_INJ, the release's 4 edges and the settle count
 .param t_release = 200u
 .param t_clk = 260u
-.include $ROOT/benches/inc/reset_burst.inc
+.param t_step = {t_clk + 30u + t_hold + 110u}
+VRST   RST_S   0  pwl(0 0 {t_release} 0 {t_release + 5n} {vdd})
+.include $ROOT/benches/inc/inject_clock.inc
 VSHORT SHORT_S 0  0
 VINJ   INJ_S   0  pwl(0 0 250u 0 250.005u {vdd})
 VMON   MON_S   0  0
 
 * tester step source
-VTST   TSTS    0  pwl(0 {vcm + tstep_offset} 400u {vcm + tstep_offset} 401u {vcm + tstep_offset + 25m})
+VTST   TSTS    0  pwl(0 {vcm + tstep_offset} {t_step} {vcm + tstep_offset}
++                     {t_step + 1u} {vcm + tstep_offset + 25m})
 RTST   TSTS    TSTEP 50
 
 VSIGP  ELP     BODY  dc 0
@@ -32,14 +39,19 @@ VSUPPLY VSUP   0     {vdd}
 
 .options method=gear
 
+.csparam tsettle = 255u
+.csparam t_step = {t_step}
+.csparam t_before = {t_step - 20u}
+.csparam t_read1 = {t_step + 100u}
+.csparam t_read2 = {t_step + 200u}
+
 .control
-tran 1u 600u
-let tsettle = 255u
+tran 1u $&t_read2
 .include $ROOT/benches/inc/settle_read.ctl
 let vdiff = v(outp) - v(outn)
-meas tran vbefore avg vdiff from=380u to=400u
-meas tran v1 find vdiff at=500u
-meas tran v2 find vdiff at=600u
+meas tran vbefore avg vdiff from=$&t_before to=$&t_step
+meas tran v1 find vdiff at=$&t_read1
+meas tran v2 find vdiff at=$&t_read2
 let slope = (v2 - v1) / 100u
 let step = v1 - slope * 100u - vbefore
 let err_db = db(abs(step) / 25m) - db(4)

@@ -30,5 +30,6 @@ echo "gain_vv = $&gain_peak"
 noise v(outp,outn) VSIGP dec 40 0.1 100k
 setplot noise1
 wrdata onoise.dat onoise_spectrum
+wrdata inoise.dat inoise_spectrum
 .endc
 .end

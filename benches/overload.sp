@@ -21,6 +21,7 @@ timbre-exg recovery from an electrode overload through a reset
 
 .include $ROOT/benches/inc/frontend.inc
 .include $ROOT/benches/inc/logic.inc
+.include $ROOT/benches/inc/reset_op.inc
 
 * logic: power-up reset and six edges, then the overload reset and 4 edges
 VRST   RST_S   0  pwl(0 0 20u 0 20.005u {vdd} {trst} {vdd} {trst + 5n} 0
@@ -45,29 +46,28 @@ VSIGN  ELN     BODY  sin(0 -0.5m 100 {trel + 1m})
 
 VSUPPLY VSUP   0     {vdd}
 
-* correlation products
-BOS    OS      0  v = (v(outp) - v(outn)) * sin(2 * pi * 100 * time)
-BOC    OC      0  v = (v(outp) - v(outn)) * cos(2 * pi * 100 * time)
-BIS    IS      0  v = (v(elp) - v(eln) - v(stp) + v(body)) * sin(2 * pi * 100 * time)
-BIC    IC      0  v = (v(elp) - v(eln) - v(stp) + v(body)) * cos(2 * pi * 100 * time)
+* correlation at the sine's frequency, the step left out
+.param f_corr = 100
+BOUTD  OUTD    0  v = v(outp) - v(outn)
+BIND   IND     0  v = v(elp) - v(eln) - v(stp) + v(body)
+.include $ROOT/benches/inc/correlate.inc
 
 .options method=gear reltol=1e-4
 
 .csparam tend = {trel - 1u}
 .csparam vcm_ref = {vcm}
+.csparam corr_from = 25m
+.csparam corr_to = 45m
 
 .control
 tran 20u 45m
 let tsettle = tend
 .include $ROOT/benches/inc/settle_read.ctl
-meas tran os integ v(os) from=25m to=45m
-meas tran oc integ v(oc) from=25m to=45m
-meas tran is integ v(is) from=25m to=45m
-meas tran ic integ v(ic) from=25m to=45m
+.include $ROOT/benches/inc/correlate.ctl
 meas tran outp_mean avg v(outp) from=25m to=45m
 meas tran outn_mean avg v(outn) from=25m to=45m
 meas tran rail_p find v(outp) at=1.9m
-let gain_db = db(sqrt(os^2 + oc^2) / sqrt(is^2 + ic^2))
+let gain_db = db(corr_gain)
 let out_dev_mv = 1000 * max(abs(outp_mean - vcm_ref), abs(outn_mean - vcm_ref))
 echo "rail_p_v = $&rail_p"
 echo "gain_db = $&gain_db"

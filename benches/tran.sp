@@ -13,6 +13,7 @@ timbre-exg transient gain with 50 Hz common-mode interference
 
 .include $ROOT/benches/inc/frontend.inc
 .include $ROOT/benches/inc/logic.inc
+.include $ROOT/benches/inc/reset_op.inc
 
 * logic: reset, six CLK edges after release, test pins low
 .param t_release = 200u
@@ -30,23 +31,23 @@ VSIGN  ELN      CMI   sin({-eoffset / 2} -0.5m 20)
 
 VSUPPLY VSUP   0     {vdd}
 
-* correlation products
-BOS    OS      0  v = (v(outp) - v(outn)) * sin(2 * pi * 20 * time)
-BOC    OC      0  v = (v(outp) - v(outn)) * cos(2 * pi * 20 * time)
-BIS    IS      0  v = (v(elp) - v(eln) - eoffset) * sin(2 * pi * 20 * time)
-BIC    IC      0  v = (v(elp) - v(eln) - eoffset) * cos(2 * pi * 20 * time)
+* correlation at the signal frequency
+.param f_corr = 20
+BOUTD  OUTD    0  v = v(outp) - v(outn)
+BIND   IND     0  v = v(elp) - v(eln) - eoffset
+.include $ROOT/benches/inc/correlate.inc
 
 .options method=gear
+
+.csparam corr_from = 100m
+.csparam corr_to = 200m
 
 .control
 tran 50u 200m
 let tsettle = 235u
 .include $ROOT/benches/inc/settle_read.ctl
-meas tran os integ v(os) from=100m to=200m
-meas tran oc integ v(oc) from=100m to=200m
-meas tran is integ v(is) from=100m to=200m
-meas tran ic integ v(ic) from=100m to=200m
-let gain_db = db(sqrt(os^2 + oc^2) / sqrt(is^2 + ic^2))
+.include $ROOT/benches/inc/correlate.ctl
+let gain_db = db(corr_gain)
 echo "gain_db = $&gain_db"
 .endc
 .end

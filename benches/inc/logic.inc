@@ -23,5 +23,16 @@ CMON   TM_MON  0        100f
 .model tm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/tm_ctrl_cosim.vvp"]
 
 ATMRX  [TM_MON TM_INJ TM_SHORT RST_N CLK] [DMON DINJ DSHORT DRST DCLK] tm_rx
-ATMCTL [DMON DINJ DSHORT DRST DCLK]       [DEN4 DEN3 DEN2 DEN1 DEN0]   tm_logic
+ATMCTL [DMON DINJ DSHORT DRST DCLK]       [DLOG4 DEN3 DEN2 DEN1 DEN0]  tm_logic
 ATMTX  [DEN4 DEN3 DEN2 DEN1 DEN0]         [EN4 EN3 EN2 EN1 EN0]        tm_tx
+
+* operating point
+* ngspice solves the operating point before the co-simulation has run, so
+* every EN would start low and SETTLE open, with only femtosiemens holding
+* the summing nodes; Newton then often failed, and the transient fallback
+* could leave a run railed. The gate repeats the logic's asynchronous set of
+* SETTLE by RST_N low, so the operating point is the one that a reset holds;
+* with RST_N high it passes EN4 unchanged.
+.model tm_or    d_or rise_delay=1n fall_delay=1n
+ASETOP [DLOG4 ~DRST]                      DEN4                         tm_or
+
