@@ -5,6 +5,9 @@
 #                   run on every configuration in signoff/, then the pending list
 #   make crossings  block and AC benches at the range crossings, outside CI
 #   make mismatch   300 samples of cmrr, inject and ac at tt, outside CI
+#   make records    long ECG-like records on the model, outside CI
+#   make flow       tm_ctrl through the stock OpenROAD flow
+#   make datasheet  figures table and curves from the last signoff run
 #
 # One ngspice thread a run; signoff runs the benches.
 
@@ -21,11 +24,11 @@ CONFIGS    := $(wildcard signoff/*.toml)
 RUNS       := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all logic netlists layout extracted rules tt test tcltest rtltest signoff \
-        pending crossings mismatch pictures clean
+        pending crossings mismatch pictures clean model records flow datasheet
 
-all: logic netlists layout extracted
+all: logic netlists layout extracted model
 
-logic: $(BUILD)/tm_ctrl_cosim.vvp $(BUILD)/tm_ctrl_tb.vvp
+logic: $(BUILD)/tm_ctrl_cosim.vvp $(BUILD)/tm_ctrl_tb.vvp $(BUILD)/tm_ctrl_check.vvp
 
 $(BUILD)/tm_ctrl_cosim.vvp: rtl/tm_ctrl.sv rtl/tm_ctrl_cosim.sv
 	@mkdir -p $(BUILD)
@@ -35,13 +38,21 @@ $(BUILD)/tm_ctrl_tb.vvp: rtl/tm_ctrl.sv tests/rtl/tm_ctrl_tb.sv
 	@mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s tm_ctrl_tb -o $@ $^
 
-# The capacitor network is typed out by its generator; check that the
-# committed netlist is the generator's output.
-netlists:
+$(BUILD)/tm_ctrl_check.vvp: rtl/tm_ctrl.sv tests/rtl/tm_ctrl_check.sv
 	@mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -Wall -s tm_ctrl_check -o $@ $^
+
+# The capacitor network and the CLK bursts of the mode-change benches are
+# typed out by their generators; check that the committed files are their
+# output.
+netlists:
+	@mkdir -p $(BUILD)/clocks
 	cp ip/capnet_gen.tcl $(BUILD)/capnet_gen.tcl
 	cd $(BUILD) && tclsh capnet_gen.tcl
 	cmp $(BUILD)/capnet.spice ip/capnet.spice
+	tclsh tools/clock_pwl.tcl $(BUILD)/clocks
+	cmp $(BUILD)/clocks/mode_clock.inc benches/inc/mode_clock.inc
+	cmp $(BUILD)/clocks/inject_clock.inc benches/inc/inject_clock.inc
 
 # Magic waits on its console after an error, hence the time-out and </dev/null.
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
@@ -58,6 +69,13 @@ extracted: $(BUILD)/extracted/ota_merged.spice
 $(BUILD)/extracted/ota_merged.spice: $(BUILD)/layout/ota.gds tools/merge_fingers.tcl
 	signoff extract signoff/ota.toml ota
 	tclsh tools/merge_fingers.tcl $(BUILD)/extracted/ota.spice $@
+
+# OpenVAF builds for the local CPU unless told otherwise.
+model: $(BUILD)/model/timbre_channel.osdi
+
+$(BUILD)/model/timbre_channel.osdi: model/timbre_channel.va
+	@mkdir -p $(BUILD)/model
+	openvaf --target_cpu generic $< -o $@
 
 rules: layout
 	$(PYTHON_EXE) tools/layout_rules.py $(DRAWN:%=$(BUILD)/layout/%.gds) \
@@ -79,9 +97,11 @@ tt: all
 tcltest:
 	tclsh tests/tcl/all.tcl
 
-rtltest: $(BUILD)/tm_ctrl_tb.vvp
-	$(VVP) -n $< | tee $(BUILD)/tm_ctrl_tb.log
+rtltest: $(BUILD)/tm_ctrl_tb.vvp $(BUILD)/tm_ctrl_check.vvp
+	$(VVP) -n $(BUILD)/tm_ctrl_tb.vvp | tee $(BUILD)/tm_ctrl_tb.log
 	grep -q '^failures = 0$$' $(BUILD)/tm_ctrl_tb.log
+	$(VVP) -n $(BUILD)/tm_ctrl_check.vvp | tee $(BUILD)/tm_ctrl_check.log
+	grep -q '^failures = 0$$' $(BUILD)/tm_ctrl_check.log
 
 signoff: all
 	@for c in $(RUNS); do \
@@ -108,5 +128,22 @@ mismatch: all
 	        $(BUILD)/mismatch doc/mismatch.rst || exit 1; \
 	    exit $$status
 
+# The record is written even when a fit or a run fails; the target then fails.
+records: all
+	tclsh tools/model_records.tcl doc/records.rst
+
+# The table and the curves read the last run of signoff/timbre.toml.
+SPEC := $(BUILD)/signoff/timbre/spec
+
+datasheet:
+	tclsh tools/datasheet_table.tcl $(SPEC)/values.csv doc/figures.rst \
+	    "signoff run signoff/timbre.toml of $$(date -r $(SPEC)/values.csv +%F)" \
+	    signoff/timbre.limits.toml signoff/timbre.toml
+	gnuplot -e "spec='$(SPEC)'; out='doc'" tools/curves.gp
+
 clean:
 	rm -rf $(BUILD)
+
+# tm_ctrl through the kit's OpenROAD flow, in build/flow/
+flow:
+	flow/run_flow.sh
