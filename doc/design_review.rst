@@ -183,9 +183,13 @@ named.
    * - 13
      - SETTLE falls on the edge on which SHORT or INJECT closes.
      - medium
-     - Not changed in this cut; the logic's sequence is reworked with its
-       self-checking bench.
-     - signoff/pending.
+     - SETTLE is set on edge 3 of every change of SHORT or INJECT and
+       cleared on edge 516; the host gives at least 12 ms from edge 4 to
+       edge 516 (failure 18).
+     - rows short_enter and short_leave (20 mV of electrode offset, 4
+       edges and 512 edges at 10 MHz, 12 ms apart) at every corner; the
+       logic's reset test and self-checking bench (rows tm_reset,
+       logic_bench).
    * - 14
      - Wet electrodes carry up to 300 mV of DC offset; no bench holds one.
      - medium

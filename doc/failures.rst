@@ -353,6 +353,111 @@ Fix
    the output CM by 4.4 mV against the OTA's 8 um control tail, so the two
    sides of that ratio keep one finger.
 
+18. SETTLE ended on the edge that closed SHORT or INJECT
+-------------------------------------------------------
+
+Seen
+   The logic cleared SETTLE on edge 4 after a reset and held it at no other
+   time, so a mode change that shorted the inputs or connected CTP moved
+   INP, INN or CTP while the summing nodes were free. With 20 mV of
+   differential electrode offset, entering short mode asks for a 1.8 V
+   output step (design review, case 13).
+
+Cause
+   SETTLE was tied to the reset alone. The input step has two parts: the
+   short switch pulls each pin to VCM within 1.2 ms (the electrode's 47 nF
+   through the switch's 7 kOhm at most), and after the switch opens the
+   electrode returns with 51 kOhm and 47 nF, 2.4 ms, so 10 ms pass before
+   the pin is within 0.3 mV of its level.
+
+Fix
+   rtl/tm_ctrl.sv sets SETTLE on edge 3 of any change that opens or closes
+   SHORT or INJECT, with the break, and clears it on edge 516, the 512th
+   edge after the enables are final; a further change starts the count
+   again. At 32.768 kHz the count lasts 15.6 ms. The datasheet asks for at
+   least 12 ms from edge 4 to edge 516, so a faster CLK stops in between.
+   Rows short_enter and short_leave (benches/shortmode.sp, 4 edges at
+   10 MHz, 12 ms, 512 edges at 10 MHz) hold both outputs within 30 mV.
+
+19. The logic benches' operating point had SETTLE open
+-------------------------------------------------------
+
+Seen
+   In the 300-sample study (doc/mismatch.rst) ngspice reached the operating
+   point of 72 cmrr and 31 inject runs only by its transient fallback; 4
+   inject runs stopped on "timestep too small" in that fallback and sample
+   10037 started with XP near 3 V and printed -15.3 dB. In CI, 9 of the 30
+   cmrr samples fell back and started with XP near 0.44 V and the outputs
+   near the rails.
+
+Cause
+   ngspice solves the operating point before d_cosim has run, so every EN
+   line starts low and SETTLE is open, although RST_N is low. The summing
+   nodes are then held by femtosiemens (notes, section 2.13), and Newton
+   fails whenever mismatch moves the balance.
+
+Attempts
+   1. Nodesets at the reset state on the summing, feedback, output and
+      bias nodes: 6 of the 30 cmrr samples still fell back, from the same
+      railed starts.
+   2. A first transient with SETTLE held, its levels copied into nodesets,
+      then reset and the real transient, as the AC benches do: after reset
+      or a second tran in one deck, d_cosim gives no output (in a small
+      deck with TM_SHORT high, every enable stayed low through the second
+      run).
+   3. Power-up from 0 V with the supply ramping and uic, as recover.sp
+      does: correct, but 276 s a run at ss_cold.
+
+Fix
+   benches/inc/logic.inc puts an XSPICE OR gate between the co-simulation's
+   EN4 and its bridge that repeats the logic's own asynchronous set of
+   SETTLE by RST_N low; with RST_N high it passes EN4 unchanged. The
+   operating point is then the reset state, and the nodesets of attempt 1
+   (benches/inc/reset_op.inc) start Newton there. ecg.sp and recover.sp,
+   which start from 0 V with uic, leave the nodesets out: with them ecg
+   stopped on "timestep too small" at its first time point. With the gate
+   none of the 30 cmrr samples fell back (``signoff sim
+   signoff/timbre.toml cmrr --corner tt``, CMRR 73.9 dB worst), and none
+   of the first 40 samples of the study's inject bench
+   (``signoff sim studies/timbre_mismatch.toml inject --corner tt
+   --samples 40 --seed 1``): sample 10037 printed -0.127 dB and sample
+   10039, which had given no value, -0.116 dB. The self-checking logic
+   bench, not the analog benches, checks that the RTL sets SETTLE on reset.
+
+20. The model's noise missed the transistors' by 21% at ff_hot
+--------------------------------------------------------------
+
+Seen
+   With white and 1/f input noise alone, the model's noise from 0.5 Hz to
+   1 kHz was 2.2% below the transistors' at tt, 1.9% at ss_cold and 20.7%
+   at ff_hot, and the fit drove the white term negative there.
+
+Cause
+   At 70 C the high-pass corner is 0.93 Hz, inside the band. Below it the
+   pseudo-resistors' noise rises as 1/f^2 at the input, which no sum of
+   white and 1/f terms follows.
+
+Fix
+   model/timbre_channel.va has a third source, white noise on the
+   high-pass section (s_hp), flat at the output below f_hp like the
+   pseudo-resistors' own. The noise error is then -0.45% at tt and ss_cold
+   and -0.04% at ff_hot (row model_noise_err).
+
+21. A fixed die for the logic failed in the power grid
+------------------------------------------------------
+
+Seen
+   With DIE_AREA fixed at 85 by 85 um, the stock flow stopped in power-grid
+   generation (PDN-0185) once the settle counter grew tm_ctrl to 26 flops.
+
+Cause
+   The platform's 17.5 um core margin for the power ring leaves a 50 um
+   core, 87% full.
+
+Fix
+   flow/tm_ctrl/config.mk sets CORE_UTILIZATION to 45 in place of a die, so
+   the die follows the synthesised area.
+
 Layout
 ------
 
