@@ -2,9 +2,10 @@
 #------------------------------------------------------------------------------
 # ecg_long_record.tcl  one-minute ECG-like record as an ngspice PWL file
 #------------------------------------------------------------------------------
-# The waves are those of tools/ecg_record.tcl. The heart rate follows the
-# breath and drifts up over the record, the breath also swings the beat's
-# amplitude, and the baseline wanders at two rates unless -flat is given.
+# The waves are those of tools/ecg_record.tcl (tools/ecg_waves.tcl). The
+# heart rate follows the breath and drifts up over the record, the breath
+# also swings the beat's amplitude, and the baseline wanders at two rates
+# unless -flat is given.
 
 if {[llength $argv] ni {1 2} || ([llength $argv] == 2 && [lindex $argv 1] ne "-flat")} {
     puts stderr "usage: ecg_long_record.tcl OUTPUT.pwl ?-flat?"
@@ -12,18 +13,9 @@ if {[llength $argv] ni {1 2} || ([llength $argv] == 2 && [lindex $argv 1] ne "-f
 }
 lassign $argv path flat
 
-set duration    60.0       ;# s
-set step        0.5e-3     ;# s
-set first_peak  0.30       ;# s, starts the record near zero
+source [file join [file dirname [file normalize [info script]]] ecg_waves.tcl]
 
-# waves as offset from the R peak (s), amplitude (V) and width (s)
-set waves {
-    P  -0.200   0.15e-3  0.025
-    Q  -0.030  -0.10e-3  0.010
-    R   0.000   1.00e-3  0.012
-    S   0.030  -0.25e-3  0.010
-    T   0.300   0.30e-3  0.050
-}
+set duration    60.0       ;# s
 
 # heart rate in beats per minute: mean, swing with the breath, drift over the record
 set rate_mean   70.0

@@ -3,19 +3,10 @@
 # ecg_record.tcl  synthetic ECG record as an ngspice PWL file
 #------------------------------------------------------------------------------
 
-set duration    1.2        ;# s
-set step        0.5e-3     ;# s
-set heart_rate  72         ;# beats per minute
-set first_peak  0.30       ;# s, starts the record near zero
+source [file join [file dirname [file normalize [info script]]] ecg_waves.tcl]
 
-# waves as offset from the R peak (s), amplitude (V) and width (s)
-set waves {
-    P  -0.200   0.15e-3  0.025
-    Q  -0.030  -0.10e-3  0.010
-    R   0.000   1.00e-3  0.012
-    S   0.030  -0.25e-3  0.010
-    T   0.300   0.30e-3  0.050
-}
+set duration    1.2        ;# s
+set heart_rate  72         ;# beats per minute
 
 # baseline wander
 set baseline_amplitude 0.05e-3   ;# V

@@ -27,27 +27,11 @@ proc model_bench::setting {name} {
     return $::env($name)
 }
 
-proc model_bench::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read '$path'"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc model_bench::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Lines of a bench file with every .include under $ROOT read in place, since
 # ngspice itself knows no $ROOT.
 proc model_bench::flatten {root path} {
     set lines {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [model_fit::read_text $path] \n] {
         set line [string map [list {$ROOT} $root] $line]
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> name]
                 && [string first $root $name] == 0} {
@@ -102,14 +86,14 @@ proc model_bench::model_deck {corner osdi vcm temp parameters} {
 # Runs one deck in the current folder and checks its log and outputs. The
 # exit status of ngspice misses errors inside .control, hence the log scan.
 proc model_bench::simulate {name deck outputs} {
-    write_text $name.sp $deck
+    model_fit::write_text $name.sp $deck
     foreach path $outputs {
         file delete $path
     }
     if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
         error "ngspice failed on $name.sp (see $name.log): $message"
     }
-    set log [read_text $name.log]
+    set log [model_fit::read_text $name.log]
     foreach line [split $log \n] {
         if {[regexp -nocase {error|abort|singular matrix|timestep too small} $line]} {
             error "$name.log: [string trim $line]"
@@ -185,14 +169,14 @@ proc model_bench::run {} {
     dict for {name value} $parameters {
         append text [format "%-8s %.9g\n" $name $value]
     }
-    write_text model.params $text
+    model_fit::write_text model.params $text
 
     # model
     simulate model [model_deck $corner $osdi $vcm $temp $parameters] \
         {model_transfer.dat model_onoise.dat}
 
     # figures
-    set gain_vv [string trim [read_text gain.txt]]
+    set gain_vv [string trim [model_fit::read_text gain.txt]]
     set vin [noise::integrate onoise.dat $band_low $band_high -gain $gain_vv -units v]
     set model_peak [peak model_transfer.dat]
     set model_vin [noise::integrate model_onoise.dat $band_low $band_high \

@@ -16,6 +16,22 @@ namespace eval model_fit {
 # reading
 #------------------------------------------------------------------------------
 
+proc model_fit::read_text {path} {
+    if {![file readable $path]} {
+        error "cannot read '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc model_fit::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # Two-column wrdata output (frequency, value) as a flat list of pairs. The
 # checks are the noise integrator's: numbers only, positive and increasing
 # frequencies, no negative value, at least two points.

@@ -33,22 +33,6 @@ set records [list \
 # helpers
 #------------------------------------------------------------------------------
 
-proc read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read '$path'"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc relative {path} {
     global root
     if {[string first $root/ $path] == 0} {
@@ -63,7 +47,7 @@ proc statistics {path} {
     set count 0
     set low Inf
     set high -Inf
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [model_fit::read_text $path] \n] {
         if {[string match {\**} $line] || [llength $line] != 2} {
             continue
         }
@@ -90,7 +74,7 @@ proc fit {corner} {
         error "the model bench wrote no model.params at $corner (see [relative $log])"
     }
     set parameters {}
-    foreach line [split [string trim [read_text $path]] \n] {
+    foreach line [split [string trim [model_fit::read_text $path]] \n] {
         lassign $line name value
         if {![string is double -strict $value]} {
             error "[relative $path]: '$line' holds no number"
@@ -158,13 +142,13 @@ proc deck {corner parameters record length windows} {
 proc simulate {name text windows} {
     global folder
     set run [file join $folder run]
-    write_text [file join $run $name.sp] $text
+    model_fit::write_text [file join $run $name.sp] $text
     set log [file join $run $name.log]
     set here [pwd]
     cd $run
     set status [catch {exec ngspice -b $name.sp >& $log} message]
     cd $here
-    set text [read_text $log]
+    set text [model_fit::read_text $log]
     if {$status} {
         error "ngspice failed on $name.sp: $message (see [relative $log])"
     }
@@ -191,7 +175,7 @@ proc simulate {name text windows} {
 #------------------------------------------------------------------------------
 
 file mkdir [file join $folder run]
-write_text [file join $folder run .spiceinit] "set num_threads=1\n"
+model_fit::write_text [file join $folder run .spiceinit] "set num_threads=1\n"
 set failures {}
 set fits {}
 set rows {}
@@ -364,6 +348,6 @@ if {[llength $failures] == 0} {
         append text "- $failure\n"
     }
 }
-write_text $output $text
+model_fit::write_text $output $text
 puts "wrote [relative $output]"
 exit [expr {[llength $failures] > 0}]
