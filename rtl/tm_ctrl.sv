@@ -98,7 +98,9 @@ module tm_ctrl (
     // settle after reset and around moves of the inputs
     // moving is set before edge 3 of a change of SHORT or INJECT, and
     // moving_q carries it to edge 4, so the count restarts on both edges
-    // whether the change opens or closes a switch.
+    // whether the change opens or closes a switch. At release the first
+    // edge can be missed; only bit 0 of the count changes on it, so SETTLE
+    // then falls one edge later, never earlier.
     assign moving      = (target[INJECT:SHORT] != target_q[INJECT:SHORT]);
     assign settle_last = settle_long ? 9'(SETTLE_EDGES - 1) : 9'd3;
 
