@@ -8,7 +8,8 @@ timbre-exg is a fully differential, capacitively coupled ECG front end on
 IHP SG13G2 for one 1.08 to 1.32 V supply over 0 to 70 C, with no trim. Each
 electrode reaches its summing node (XP, XN) through Cin of 40 pF, and Cfb of
 400 fF with a thick-oxide pseudo-resistor closes each side from its output,
-so the midband gain is 100 (40 dB). The OTA is a two-stage Miller amplifier
+so the midband gain is 100 (40 dB) with inversion: OUTP - OUTN is -100
+times INP - INN. The OTA is a two-stage Miller amplifier
 with a weak-inversion thick-oxide PMOS input pair of 800/4 um a side and
 load stacks ten times as long, so the loads add almost nothing to the
 input-referred flicker noise. The pseudo-resistors close the DC loop from
@@ -19,11 +20,41 @@ with a matching copy of VCM and steers part of the OTA's tail. A
 beta-multiplier reference gives 1 uA outputs, test-mode switches short the
 inputs, inject a tester step through Ctest (four Cfb units) and route the
 output CM or the bias current to ATEST, and a small logic block (tm_ctrl)
-decodes the three test pins.
+decodes the three test pins and sequences the switches and SETTLE.
+
+The blocks and their connections are shown below.
+
+::
+
+              VDD                                   VCM
+               |                                     |
+          +---------+ IB_OTA  +------------------------------------+
+          |  bias   |-------->|                 ota                |
+          | (beta   | IB_CMFB |  hv PMOS pair -> NMOS loads ->     |
+          |  mult.) |----+    |  Miller 2nd stage -> OUTP/OUTN     |
+          +---------+    |    |  followers -> FBP/FBN              |
+               | IB_TEST |    +------------------------------------+
+               |         |       ^ XP XN    |OUTP OUTN  ^ VCMFB VPU
+               |         |       |          |           |
+               |         |  +---------+     |      +---------+
+   INP/INN ----+---------+->| capnet  |<----+----->|  cmfb   |<-- VCM
+   (Cin 40p)             |  | Cin Cfb |  FBP/FBN   |  (DDA)  |
+                         |  | Ctest   |            +---------+
+   TSTEP, ATEST ---------+->| pseudo-R|
+                            | SETTLE  |<-----------------+
+              +-------+     +---------+        SETTLE  |
+   CLK RST_N  |tm_ctrl|  EN0..EN3  +------+ (buffer)   |
+   TM_SHORT ->| (RTL) |----------->| tmsw |------------+
+   TM_INJ     |       |----------->|      | INP INN CTP CTN OUTP OUTN ATEST
+   TM_MON     +-------+  EN4       +------+
 
 The OTA and the CMFB are drawn (layout/ota.tcl, layout/cmfb.tcl) and every
 bench simulates their extracted netlists; the reference, the capacitor
-network, the switches and the logic's drivers are schematic.
+network, the switches and their drivers are schematic. tm_ctrl runs as RTL
+through ngspice's d_cosim in the transient benches and is placed and routed
+by the kit's stock OpenROAD flow (flow/run_flow.sh). A Verilog-A model of
+the channel (model/timbre_channel.va) is fitted at each corner to the
+transistor benches and carries the long records.
 
 2. Ports
 --------
@@ -40,116 +71,202 @@ VCM                        in      output CM reference, 0.5 V, no DC current
 TM_SHORT, TM_INJ, TM_MON   in      static test pins, asynchronous
 TSTEP                      in      tester step for injection
 ATEST                      inout   analog test pin
-CLK, RST_N                 in      clock and active-low asynchronous reset
+CLK                        in      test-mode clock, at most 10 MHz, may stop
+RST_N                      in      active-low asynchronous reset
 =========================  ======  ===========================================
+
+The test pins decode as follows (x is either level).
+
+========  ======  ======  =================================  ============
+TM_SHORT  TM_INJ  TM_MON  mode                               enables
+========  ======  ======  =================================  ============
+0         0       0       normal                             none
+1         0       0       inputs shorted to VCM              EN0
+x         1       0       inject: shorted, CTP from TSTEP    EN0, EN1
+x         0       1       output CM on ATEST                 EN2 (and EN0)
+x         1       1       bias current on ATEST, shorted     EN0, EN3
+========  ======  ======  =================================  ============
 
 3. Operating rules
 ------------------
 
-The host must keep to the rules below; the rows named beside them cover
-them.
+The host must keep to the rules below. CLK edges are counted from edge 1,
+the first rising edge that samples a new pin level or follows the release
+of RST_N; a pin that changes close to an edge can be taken one edge later.
 
-- Hold RST_N low while the supply comes up. RST_N sets normal mode and the
-  settle state, which ties each summing node to its feedback node, without
-  CLK (rows recover, tm_reset).
-- Give at least 4 rising CLK edges after every change of a test pin and
-  after RST_N is released before CLK stops. The mode is final, and the
-  settle state ends, on edge 4. CLK may run at up to 10 MHz.
-- After an input overload, give a reset pulse of at least 10 ms, then the
-  4 CLK edges. The summing nodes settle during the pulse itself, whatever
-  the CLK rate; the length is set by the electrode (51 kOhm with 47 nF,
-  2.4 ms), which must absorb the step that the settle state puts on INP
-  through Cin (rows overload_gain, overload_cm).
+- Hold RST_N low while the supply comes up. RST_N low sets normal mode and
+  SETTLE, which ties each summing node to its feedback node, without CLK.
+- CLK may run at up to 10 MHz and may stop at any time; the enables hold.
+- On a mode change, enables that turn off fall on edge 3 and enables that
+  turn on rise on edge 4.
+- A change that opens or closes SHORT or INJECT sets SETTLE on edge 3 and
+  clears it on edge 516, the 512th edge after the enables are final; a
+  further such change starts the count again. At least 12 ms must pass
+  from edge 4 to edge 516. At 32.768 kHz the count takes 15.6 ms, and a
+  faster CLK must stop after edge 4 for the rest. The summing nodes then
+  hold while the short switches move the pins and the electrodes settle
+  behind them (51 kOhm with 47 nF, 2.4 ms).
+- After the release of RST_N, SETTLE clears on edge 4 in normal mode and
+  on edge 516 in a mode with SHORT or INJECT closed, with the same 12 ms.
+- After an input overload, give a reset pulse of at least 10 ms, then at
+  least 4 CLK edges at any rate. The summing nodes settle during the pulse,
+  whose length is set by the electrode's own settling.
 - With electrode DC offset present at power-up, hold RST_N until the
-  electrodes have settled. The outputs follow whatever of the electrode's
-  own recovery is left at the release (doc/failures.rst, failure 15;
-  row offset_gain runs with 300 mV settled before RST_N rises).
+  electrodes have settled; the outputs follow whatever of the electrode's
+  recovery is left at the release (doc/failures.rst, failure 15).
 - Rest TSTEP at VCM within 25 mV from before TM_INJ is asserted until after
   it is released. A 25 mV step on TSTEP then gives a 100 mV differential
-  output step (Ctest/Cfb = 4, rows inject and inject_rest).
+  output step (Ctest/Cfb = 4).
 
-4. Main figures
----------------
+The edges of the sequence are summarised below.
 
-The figures below are from ``signoff run signoff/timbre.toml`` (``make
-test``, .ci/run) of 2026-12-25: the OTA and the CMFB extracted (the OTA's
-parallel fingers merged, tools/merge_fingers.tcl), every other block on its
-schematic. Each range is over tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C)
-and ff_hot (ff, 1.32 V, 70 C); CMRR is over 30 fixed-seed mismatch samples
-at tt.
+=====================  ===================  ===================================
+event                  edge                 what changes
+=====================  ===================  ===================================
+RST_N low              none                 normal mode, SETTLE set
+RST_N released         4                    SETTLE clears (normal mode)
+pin change             3                    old enables fall; SETTLE set if
+                                            SHORT or INJECT changes
+pin change             4                    new enables rise
+pin change             516, >= 12 ms        SETTLE clears
+                       after edge 4
+=====================  ===================  ===================================
 
-=====================================  =================  ============  =========
-quantity                               range              worst at      limit
-=====================================  =================  ============  =========
-midband gain (peak of the gain)        39.83 to 39.90 dB  ff_hot        40 +-0.5
-OTA open-loop gain                     83.1 to 88.6 dB    ff_hot        >= 75
-input noise, 0.5 Hz to 1 kHz           1.97 to 2.73 uVrms ff_hot        <= 4
-input noise at tt                      2.05 uVrms         tt            <= 3
-low-pass corner                        30.1 to 42.3 kHz   ss_cold       >= 1 kHz
-high-pass corner at 70 C               0.07 to 0.94 Hz    ff_hot        <= 1
-CMRR at 50 Hz                          73.9 to 78.2 dB    sample 30     >= 60
-phase margin, differential loop        89.9 to 90.0 deg   ff_hot        >= 55
-phase margin, CM loop                  52.6 to 64.0 deg   ff_hot        >= 45
-supply current                         33.2 uA            tt            <= 56
-injection gain less 12.04 dB           -0.10 to -0.16 dB  ff_hot        +-0.3
-transient gain, 50 Hz CM interference  39.76 to 39.90 dB  ff_hot        40 +-0.5
-ECG record at tt                       39.88 dB           tt            40 +-0.5
-reference current after start-up       0.81 to 1.29 uA    ss_cold       0.5 to 2
-=====================================  =================  ============  =========
+The rows that cover the rules are overload_gain and overload_cm (a 300 mV
+electrode step, a 10 ms reset and 4 edges at 10 MHz), short_enter and
+short_leave (20 mV of differential electrode offset, 4 edges at 10 MHz, a
+12 ms pause and 512 edges at 10 MHz, both outputs within 30 mV of VCM),
+offset_gain, inject_rest, tm_reset and logic_bench.
 
-5. Output common mode and recovery
-----------------------------------
+4. Figures
+----------
 
-The output CM is held by the CMFB over the whole output swing. The figures
-are from the same run.
+Every row of the specification and every row of the project is listed in
+the table below, with its limit, the least, typical and greatest figure and
+the netlist that made it. The rows are defined in signoff/timbre.limits.toml
+(the specification's) and signoff/timbre.toml (the project's), whose about
+texts say what each bench measures; the op_* rows hold the distance of the
+summing nodes from the feedback nodes where each bench starts.
 
-======================================================  ==================  =========
-case                                                    figure              limit
-======================================================  ==================  =========
-output CM at rest, distance from VCM                    2.2 to 13.8 mV      <= 15
-output CM during a 5 mV-peak differential sine          2.2 to 19.1 mV      <= 30
-outputs after power-up with reset, 50 ms                2.2 to 13.8 mV      <= 30
-gain after a 300 mV electrode step and a 10 ms reset    39.83 to 39.89 dB   40 +-0.5
-outputs after the same recovery                         2.3 to 14.2 mV      <= 30
-gain with 300 mV of electrode offset                    39.76 to 39.90 dB   40 +-0.5
-body CM step of 100 mV either way, time outside 30 mV   0 ms                <= 1 ms
-outputs 25 ms after the body CM step                    0.6 to 18.7 mV      <= 30
-======================================================  ==================  =========
+.. include:: figures.rst
 
-A 100 mV step of the body common mode moves both summing nodes by about
-80 mV, and no reset is needed: the outputs never leave 30 mV of VCM. The
-summing nodes then rest 80 mV above FBP until the pseudo-resistors return
-them, which takes hours at 0 C and seconds at 70 C.
+5. Curves
+---------
 
-6. Summing nodes
-----------------
+The curves below are drawn by tools/curves.gp (``make datasheet``) from the
+data files that the benches wrote in the same run as section 4. The closed-loop
+gain of the whole macro at the three corners is shown first.
 
-Every bench prints settle_mv, the larger distance of XP from FBP and of XN
-from FBN where the bench starts. In the AC benches it is the operating
-point solved from the settle state, at most 4.43 mV (ss_cold) in the run of
-section 4; this is the balance of the pseudo-resistor against the leakage
-of its NMOS diode and settle switch. In the transient benches it is read at
-the end of the reset, at most 0.025 mV.
+.. image:: gain.png
+   :width: 80%
 
-7. Area
+The input-referred noise density of the noise bench at the three corners
+follows; its integral from 0.5 Hz to 1 kHz is the noise row.
+
+.. image:: noise.png
+   :width: 80%
+
+The ECG record of the ecg bench at tt, input times 100 against the
+inverted output, after the power-up and the reset, is shown last.
+
+.. image:: ecg.png
+   :width: 80%
+
+6. Model
+--------
+
+model/timbre_channel.va holds the midband gain, the high-pass corner and
+two low-pass poles, each a ddt section, and three input-referred noise
+terms: white, 1/f and a white source on the high-pass section that
+follows the pseudo-resistors' noise below f_hp (doc/failures.rst, failure
+20). The model bench (tools/model_bench.tcl) runs the ac and noise benches
+on the transistors at each corner, fits the parameters (tools/model_fit.tcl)
+and runs the compiled model in .ac and .noise. The table gives, from the
+run of section 4, the model's midband gain beside the transistors', the
+corners and poles, each noise term as its input-referred density (at 1 Hz
+for the 1/f and 1/f^2 terms), and the noise from 0.5 Hz to 1 kHz of the
+model's .noise beside the transistors' noise bench.
+
+=================================  ==========  ==========  ==========
+figure                             tt          ss_cold     ff_hot
+=================================  ==========  ==========  ==========
+midband gain, model (dB)           39.876      39.891      39.833
+midband gain, transistors (dB)     39.880      39.898      39.832
+f_hp (Hz)                          0.00976     0.000964    0.933
+f_lp1 (kHz)                        36.1        30.7        42.3
+f_lp2 (MHz)                        9.05        299 (1)     4.44
+white (nV/rtHz)                    18.3        18.3        20.7
+1/f at 1 Hz (nV/rtHz)              670         648         692
+1/f^2 at 1 Hz (nV/rtHz)            449         407         1801
+noise, model (uVrms)               2.036       1.962       2.729
+noise, transistors (uVrms)         2.045       1.971       2.730
+=================================  ==========  ==========  ==========
+
+(1) At ss_cold the transfer fitted within 40 dB of its peak does not place
+the second pole, and the fit holds it at 100 times the last frequency
+used (lp2_bounded = 1 in the bench's output). The model inverts, as the
+macro does: OUTP - OUTN is -100 times INP - INN in the midband.
+
+``make records`` runs ECG-like records of 1.2 s and 60 s on the model at
+each corner; doc/records.rst holds every window's gain and baseline. At
+ff_hot, where f_hp is near 0.9 Hz, the one-minute record with baseline
+wander misses the transient limit in every window, because the model takes
+the wander out of the output while the fit still counts it as input.
+
+7. Logic
+--------
+
+tm_ctrl (rtl/tm_ctrl.sv) holds two-flop synchronisers on the three pins,
+the decode, a break-before-make register and the SETTLE count. Its directed
+reset test (tests/rtl/tm_ctrl_tb.sv) and its self-checking bench
+(tests/rtl/tm_ctrl_check.sv: 20,000 random pin changes, resets and CLK stops
+with a fixed seed, checked against a reference model after every edge) run
+in Icarus (tools/logic_bench.sh). flow/run_flow.sh takes it through the
+kit's stock OpenROAD flow with CLK at 10 MHz, the slow and fast corners and
+a 5% derate. The figures of the logic bench and of the flow in the run of
+section 4 are listed below.
+
+======================================  ==================================
+figure                                  value
+======================================  ==================================
+checks, reset test and random bench     951,478, 0 failed
+SETTLE counts run to their end          275 (9,983 restarted)
+setup slack, worse of slow and fast     48.89 ns (slow)
+hold slack, worse of slow and fast      0.112 ns (fast)
+detailed-route and DRC violations       0
+cells                                   108, 26 of them flip-flops
+cell area, fillers left out             2,123 um2
+die                                     101.0 by 101.0 um
+flow run time                           82 s
+======================================  ==================================
+
+The worst setup path is the recovery of RST_N at a register of the count,
+and the next the EN outputs, both against the half period that the
+constraints give each (flow/tm_ctrl/constraint.sdc).
+
+8. Area
 -------
 
-The areas of the drawn cells are signoff's figures from ``signoff run
-signoff/ota.toml`` and ``signoff run signoff/cmfb.toml`` of 2026-12-25; the
-capacitor network's is the sum of its MIM plates.
+The area of each part is listed below. The drawn cells' figures are
+signoff's from ``signoff run signoff/ota.toml`` and ``signoff run
+signoff/cmfb.toml``, the capacitor network's is the sum of its MIM plates
+and the logic's is the routed die of flow/run_flow.sh.
 
 =========  ==============  ===============================================
 cell       area            source
 =========  ==============  ===============================================
 ota        31,883 um2      drawn, 252.8 by 126.6 um
 cmfb       5,944 um2       drawn
-capnet     55,660 um2      MIM plate only: 210 units of 16.28 um square
+capnet     55,660 um2      MIM plates only: 210 units of 16.28 um square
+tm_ctrl    10,205 um2      routed die; 2,123 um2 of cells
 bias       not given       schematic, not drawn
 tmsw       not given       schematic, not drawn
-tm_ctrl    not given       not yet through the flow
 =========  ==============  ===============================================
 
-8. Layout
+The logic's die carries the platform's 17.5 um margin for a power ring on
+each side; placed inside the macro, its cells need about a fifth of it.
+
+9. Layout
 ---------
 
 The drawn cells are shown below, made by ``make pictures`` (layout/png.py)
@@ -161,30 +278,34 @@ from the GDS that the layout scripts build.
 .. image:: cmfb.png
    :width: 60%
 
-9. Crossings and mismatch
--------------------------
+10. Crossings, mismatch and records
+-----------------------------------
 
-The benches of every block and the AC benches were run once at seven
-crossings of the specification's ranges (``make crossings``); no row missed,
-and doc/crossings.rst holds every figure. ``make mismatch`` ran 300 samples of
-the cmrr, inject and ac benches at tt with seeds other than CI's;
-doc/mismatch.rst holds the worst and median sample, every failed sample and
-every run that needed ngspice's transient fallback. The figures below are
-from those two runs of 2026-12-25.
+Three studies run outside CI, each with its record in doc/.
+``make crossings`` (doc/crossings.rst) runs the block benches and the AC
+benches at seven crossings of the specification's ranges. ``make mismatch``
+(doc/mismatch.rst) runs 300 samples of the cmrr, inject and ac benches at tt
+with seeds other than CI's. ``make records`` (doc/records.rst) runs the
+long records on the model.
+
+The main figures of the studies are listed below, each with the run that
+made it. The crossings were run before the SETTLE sequence and the logic
+benches' start were changed; they run the block benches and the AC
+benches, which those changes do not touch.
 
 ====================================  ==============================  ===============
 quantity                              figure                          run
 ====================================  ==============================  ===============
 CMRR at 50 Hz, 300 samples            72.1 dB worst, 75.7 dB median   make mismatch
 midband gain, 300 samples             39.871 to 39.891 dB             make mismatch
-injection error, 294 samples          -0.104 to -0.143 dB             make mismatch
+injection error, 300 samples          -0.104 to -0.132 dB             make mismatch
 output CM at rest, crossings          3.8 to 14.8 mV                  make crossings
 CM phase margin, crossings            55.3 to 61.7 deg                make crossings
 input noise, crossings                1.87 to 2.56 uVrms              make crossings
 high-pass corner at 70 C, crossings   0.08 to 0.80 Hz                 make crossings
+model records, tt and ss_cold         39.85 to 39.92 dB, all pass     make records
+model records, ff_hot                 37.85 to 39.55 dB, 8 misses     make records
 ====================================  ==============================  ===============
 
-Six inject samples of the mismatch run failed in the bench's start, not in
-the macro: their operating point, solved with the logic's outputs still low,
-came from ngspice's transient fallback, and one of them began with XP near
-3 V (signoff/pending, logic_bench_start).
+Every one of the 300 cmrr and 300 inject runs gave a value, and none needed
+ngspice's transient fallback (doc/failures.rst, failure 19).

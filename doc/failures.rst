@@ -175,7 +175,7 @@ Fix
    op_* hold it at 5 mV.
 
 10. The summing nodes rested 6.6 mV below FBP at ss_cold
--------------------------------------------------------
+--------------------------------------------------------
 
 Seen
    With the operating point of failure 9, ``signoff sim signoff/timbre.toml
@@ -354,7 +354,7 @@ Fix
    sides of that ratio keep one finger.
 
 18. SETTLE ended on the edge that closed SHORT or INJECT
--------------------------------------------------------
+--------------------------------------------------------
 
 Seen
    The logic cleared SETTLE on edge 4 after a reset and held it at no other
@@ -380,7 +380,7 @@ Fix
    10 MHz, 12 ms, 512 edges at 10 MHz) hold both outputs within 30 mV.
 
 19. The logic benches' operating point had SETTLE open
--------------------------------------------------------
+------------------------------------------------------
 
 Seen
    In the 300-sample study (doc/mismatch.rst) ngspice reached the operating
