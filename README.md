@@ -220,7 +220,10 @@ and CMFB extracted): shortmode 4 min 36 s (4 min 12 s at ss_cold), inject
 about 2 min 10 s a run (the 512 edges at 10 MHz take two thirds of it),
 model 17 s, logic 5 s, flow 82 s. The whole `signoff run
 signoff/timbre.toml` took 8 min 33 s of wall time on 8 cores, its three
-planted faults included.
+planted faults included. The whole CI run (.ci/run on a clean clone with an
+empty HOME) took 462 s of wall time on 2026-12-25, with SIGNOFF PASS for
+signoff/timbre.toml, signoff/ota.toml and signoff/cmfb.toml, the layout
+build, the flow and the four planted faults included.
 
 ## Documents
 
