@@ -291,7 +291,8 @@ long records on the model.
 The main figures of the studies are listed below, each with the run that
 made it. The crossings were run before the SETTLE sequence and the logic
 benches' start were changed; they run the block benches and the AC
-benches, which those changes do not touch.
+benches, whose circuits and measurements those changes left as they were
+(ac.sp and noise.sp only write data files for the curves now).
 
 ====================================  ==============================  ===============
 quantity                              figure                          run
