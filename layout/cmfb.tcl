@@ -34,16 +34,6 @@ source [file join $root layout draw.tcl]
 
 set cuts {}
 
-# stacked vias with 0.4 um pads, which meet the metals' minimum area
-proc stack {x y first last} {
-    set layers {metal1 metal2 metal3 metal4}
-    for {set level $first} {$level < $last} {incr level} {
-        patch [lindex $layers $level] $x $y 0.2 0.2
-        patch [lindex $layers [expr {$level + 1}]] $x $y 0.2 0.2
-        cut via[expr {$level + 1}] $x $y 0.1
-    }
-}
-
 # a top-cell port on metal that is already drawn at (x, y)
 set ports {}
 

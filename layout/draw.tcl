@@ -55,6 +55,17 @@ proc via {kind x y {lower h} {upper h}} {
     cut $kind $x $y 0.1
 }
 
+# stacked vias from metal level first to last (0 is Metal1), with 0.4 um
+# pads, which meet the metals' minimum area
+proc stack {x y first last} {
+    set layers {metal1 metal2 metal3 metal4 metal5}
+    for {set level $first} {$level < $last} {incr level} {
+        patch [lindex $layers $level] $x $y 0.2 0.2
+        patch [lindex $layers [expr {$level + 1}]] $x $y 0.2 0.2
+        cut via[expr {$level + 1}] $x $y 0.1
+    }
+}
+
 proc paint_cuts {} {
     foreach entry $::cuts {
         lassign $entry layer x y half

@@ -31,16 +31,6 @@ source [file join $root layout draw.tcl]
 
 set cuts {}
 
-# stacked vias with 0.4 um pads, which meet the metals' minimum area
-proc stack {x y first last} {
-    set layers {metal1 metal2 metal3 metal4 metal5}
-    for {set level $first} {$level < $last} {incr level} {
-        patch [lindex $layers $level] $x $y 0.2 0.2
-        patch [lindex $layers [expr {$level + 1}]] $x $y 0.2 0.2
-        cut via[expr {$level + 1}] $x $y 0.1
-    }
-}
-
 # TopVia1 from a Metal5 pad to a TopMetal1 pad of the minimum width
 proc topvia {x y} {
     patch metal5 $x $y 0.4 0.4
