@@ -4,9 +4,10 @@ timbre-exg recovery from a body common-mode step
 *------------------------------------------------------------------------------
 * After the settle state the macro runs in normal mode with both electrodes
 * at the body. At 5 ms both electrodes move by cm_step against VCM (1 us
-* edge), as when the body's potential shifts, and stay; no reset follows. The figure recover_ms is the time from the step until both
-* outputs are back within 30 mV of VCM for good; end_dev_mv is the larger
-* distance of either output from VCM at the end of the run.
+* edge), as when the body's potential shifts, and stay; no reset follows.
+* The figure recover_ms is the time from the step until both outputs are
+* back within 30 mV of VCM for good; end_dev_mv is the larger distance of
+* either output from VCM at the end of the run.
 
 .param cm_step = 100m
 
