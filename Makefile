@@ -19,7 +19,7 @@ PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCHES    := ac ota_ol noise cmrr loop startup supply inject tran ecg \
               leakage prcorner bias_op tmsw recover cm5mv overload cmstep
-DRAWN      := ota cmfb
+DRAWN      := ota cmfb bias
 CONFIGS    := $(wildcard signoff/*.toml)
 RUNS       := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -42,17 +42,15 @@ $(BUILD)/tm_ctrl_check.vvp: rtl/tm_ctrl.sv tests/rtl/tm_ctrl_check.sv
 	@mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s tm_ctrl_check -o $@ $^
 
-# The capacitor network and the CLK bursts of the mode-change benches are
-# typed out by their generators; check that the committed files are their
-# output.
+# The capacitor network and the loop bench's wiring are typed out by their
+# generators; check that the committed files are their output.
 netlists:
-	@mkdir -p $(BUILD)/clocks
+	@mkdir -p $(BUILD)
 	cp ip/capnet_gen.tcl $(BUILD)/capnet_gen.tcl
 	cd $(BUILD) && tclsh capnet_gen.tcl
 	cmp $(BUILD)/capnet.spice ip/capnet.spice
-	tclsh tools/clock_pwl.tcl $(BUILD)/clocks
-	cmp $(BUILD)/clocks/mode_clock.inc benches/inc/mode_clock.inc
-	cmp $(BUILD)/clocks/inject_clock.inc benches/inc/inject_clock.inc
+	tclsh benches/loop_wiring.tcl $(BUILD)/afe_loop.inc
+	cmp $(BUILD)/afe_loop.inc benches/inc/afe_loop.inc
 
 # Magic waits on its console after an error, hence the time-out and </dev/null.
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
@@ -63,12 +61,12 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	    -rcfile $(MAGICRC) $< </dev/null
 
 # The macro's benches take the OTA's extraction with its parallel fingers
-# merged (tools/merge_fingers.tcl says why).
+# merged (layout/merge_fingers.tcl says why).
 extracted: $(BUILD)/extracted/ota_merged.spice
 
-$(BUILD)/extracted/ota_merged.spice: $(BUILD)/layout/ota.gds tools/merge_fingers.tcl
+$(BUILD)/extracted/ota_merged.spice: $(BUILD)/layout/ota.gds layout/merge_fingers.tcl
 	signoff extract signoff/ota.toml ota
-	tclsh tools/merge_fingers.tcl $(BUILD)/extracted/ota.spice $@
+	tclsh layout/merge_fingers.tcl $(BUILD)/extracted/ota.spice $@
 
 # OpenVAF builds for the local CPU unless told otherwise.
 model: $(BUILD)/model/timbre_channel.osdi
@@ -78,7 +76,7 @@ $(BUILD)/model/timbre_channel.osdi: model/timbre_channel.va
 	openvaf --target_cpu generic $< -o $@
 
 rules: layout
-	$(PYTHON_EXE) tools/layout_rules.py $(DRAWN:%=$(BUILD)/layout/%.gds) \
+	$(PYTHON_EXE) layout/layout_rules.py $(DRAWN:%=$(BUILD)/layout/%.gds) \
 	    > $(BUILD)/layout_rules.log; status=$$?; \
 	    cat $(BUILD)/layout_rules.log; exit $$status
 
@@ -117,29 +115,29 @@ test: tcltest rtltest rules signoff pending
 
 # Studies outside CI: their results are recorded in doc/.
 crossings: all
-	tclsh tools/crossings.tcl studies/timbre_crossings.toml doc/crossings.rst
+	tclsh studies/crossings.tcl studies/timbre_crossings.toml doc/crossings.rst
 
 # A sample whose run fails makes signoff sim exit non-zero; the record is
 # written all the same, with that sample listed, and the target then fails.
 mismatch: all
 	signoff sim studies/timbre_mismatch.toml cmrr inject ac --corner tt \
 	    --samples 300 --seed 1 --out $(BUILD)/mismatch; status=$$?; \
-	    tclsh tools/mismatch_report.tcl studies/timbre_mismatch.toml \
+	    tclsh studies/mismatch_report.tcl studies/timbre_mismatch.toml \
 	        $(BUILD)/mismatch doc/mismatch.rst || exit 1; \
 	    exit $$status
 
 # The record is written even when a fit or a run fails; the target then fails.
 records: all
-	tclsh tools/model_records.tcl doc/records.rst
+	tclsh model/model_records.tcl doc/records.rst
 
 # The table and the curves read the last run of signoff/timbre.toml.
 SPEC := $(BUILD)/signoff/timbre/spec
 
 datasheet:
-	tclsh tools/datasheet_table.tcl $(SPEC)/values.csv doc/figures.rst \
+	tclsh doc/datasheet_table.tcl $(SPEC)/values.csv doc/figures.rst \
 	    "signoff run signoff/timbre.toml of $$(date -r $(SPEC)/values.csv +%F)" \
 	    signoff/timbre.limits.toml signoff/timbre.toml
-	gnuplot -e "spec='$(SPEC)'; out='doc'" tools/curves.gp
+	gnuplot -e "spec='$(SPEC)'; out='doc'" doc/curves.gp
 
 clean:
 	rm -rf $(BUILD)

@@ -21,6 +21,10 @@ VSUPPLY VSUP  0      {vdd}
 .include $ROOT/benches/inc/settle_op.ctl
 let cm_rest_mv = 1000 * abs((v(outp) + v(outn)) / 2 - v(vcm))
 echo "cm_rest_mv = $&cm_rest_mv"
+let xp_rest_mv = 1000 * v(xdut.xp)
+let pair_vsd_mv = 1000 * min(v(xdut.xota.tail) - v(xdut.xota.d1), v(xdut.xota.tail) - v(xdut.xota.d2))
+echo "xp_rest_mv = $&xp_rest_mv"
+echo "pair_vsd_mv = $&pair_vsd_mv"
 ac dec 40 1e-5 1meg
 let gain = db(v(outp) - v(outn))
 meas ac gain_db max gain

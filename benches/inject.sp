@@ -3,26 +3,26 @@ timbre-exg test-injection gain
 * inject.sp  25 mV tester step through Ctest, logic and switches acting
 *------------------------------------------------------------------------------
 * TM_INJ is asserted before the reset's first CLK edge, so inject mode is
-* entered with the release: 4 edges at 100 kHz, then, t_hold after edge 4,
-* the last of 512 edges at 10 MHz ends SETTLE, and CLK stops. TSTEP rests at
+* entered with the release. CLK runs free at 32.768 kHz, and SETTLE ends on
+* edge 1028, 31.4 ms after the release. TSTEP rests at
 * VCM + tstep_offset and steps up by 25 mV 110 us later with a 1 us edge
 * from a 50 Ohm tester. The step is read 100 us after the edge (25 settling
 * time constants at the slowest corner) and the high-pass droop is removed
 * by extrapolating the slope from 100 us to 200 us back to the edge.
 
 .param tstep_offset = 0
-.param t_hold = 12m
+.param t_period = {1 / 32768}
 
 .include $ROOT/benches/inc/frontend.inc
 .include $ROOT/benches/inc/logic.inc
 .include $ROOT/benches/inc/reset_op.inc
 
-* logic: reset, then TM_INJ, the release's 4 edges and the settle count
+* logic: reset, then TM_INJ, a free-running CLK
 .param t_release = 200u
 .param t_clk = 260u
-.param t_step = {t_clk + 30u + t_hold + 110u}
+.param t_step = {t_clk + 1030 * t_period + 110u}
 VRST   RST_S   0  pwl(0 0 {t_release} 0 {t_release + 5n} {vdd})
-.include $ROOT/benches/inc/inject_clock.inc
+VCLK   CLK_S   0  pulse(0 {vdd} {t_clk} 5n 5n {t_period / 2 - 5n} {t_period})
 VSHORT SHORT_S 0  0
 VINJ   INJ_S   0  pwl(0 0 250u 0 250.005u {vdd})
 VMON   MON_S   0  0

@@ -3,15 +3,15 @@ leakage: summing-node DC current at rest
 * leakage.sp  summing-node DC current at rest
 *------------------------------------------------------------------------------
 * One input device and side P of the capacitor network meet a summing node
-* held at its rest level, 0.2 V, by two 0 V probes: VPG carries the input
+* held at its rest level, 0.1 V (ac.xp_rest_mv), by two 0 V probes: VPG carries the input
 * device's gate current, VPR everything the network draws (the anti-parallel
 * diodes, the settle switch and the capacitors). FBP rests at the same level
 * and SETTLE is low, as in normal mode. A thin-oxide device of half the area,
 * biased alike, is printed for contrast and judged by no row.
 
 VDD   VDD   0     dc {vdd}
-VSUM  SUM   0     dc 0.2
-VFB   FBP   0     dc 0.2
+VSUM  SUM   0     dc 0.1
+VFB   FBP   0     dc 0.1
 VDRN  DRN   0     dc 0.5
 
 * summing node, one probe a branch
@@ -28,14 +28,14 @@ VSET  SET   0     dc 0
 VINP  INP   0     dc {vcm}
 VOUT  OUTP  0     dc {vcm}
 VTSP  CTP   0     dc {vcm}
-VXN   XN    0     dc 0.2
-VFBN  FBN   0     dc 0.2
+VXN   XN    0     dc 0.1
+VFBN  FBN   0     dc 0.1
 VINN  INN   0     dc {vcm}
 VOUN  OUTN  0     dc {vcm}
 VTSN  CTN   0     dc {vcm}
 
 * thin-oxide contrast
-VPL   GLV   0     dc 0.2
+VPL   GLV   0     dc 0.1
 ILV   VDD   SLV   dc 6u
 XLV   DRN   GLV   SLV   SLV   sg13_lv_pmos w=400u l=4u ng=40
 

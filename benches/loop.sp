@@ -2,8 +2,9 @@ timbre-exg differential and common-mode loop gain
 *------------------------------------------------------------------------------
 * loop.sp  loop gains broken at the OTA outputs (Tian double injection)
 *------------------------------------------------------------------------------
-* The leaves are wired here as in timbre_afe, except that each OTA output
-* reaches its loads through a 0 V injection source. Each loop is run twice:
+* The macro is timbre_afe's own wiring (benches/inc/afe_loop.inc, typed out
+* from it by benches/loop_wiring.tcl), except that each OTA output reaches
+* its loads through a 0 V injection source. Each loop is run twice:
 * voltage injection (VIP, VIN) and current injection (IIP, IIN). Then
 * Tv = -v(driver)/v(load), Ti = i(driver)/i(load) and
 * T = (Tv Ti - 1)/(Tv + Ti + 2), which holds for any impedance at the break.
@@ -29,17 +30,9 @@ RATE   ATEST  0      10meg
 CATE   ATEST  0      10p
 
 * macro, OTA outputs broken out to DRVP, DRVN
-.subckt afe_loop VDD VSS INP INN OUTP OUTN DRVP DRVN VCM TSTEP ATEST
-+                EN0 EN1 EN2 EN3 EN4
-Xbias  VDD VSS IB_OTA IB_CMFB IB_TEST                          bias
-Xota   VDD VSS XP XN DRVP DRVN FBP FBN VCMFB VPU IB_OTA        ota
-Xcmfb  VDD VSS OUTP OUTN VCM VCMFB VPU IB_CMFB                 cmfb
-Xcap   INP INN XP XN OUTP OUTN FBP FBN CTP CTN VSS SETTLE      capnet
-Xtmsw  VDD VSS INP INN VCM TSTEP CTP CTN OUTP OUTN ATEST IB_TEST
-+      EN0 EN1 EN2 EN3 EN4 SETTLE                              tmsw
-.ends afe_loop
+.include $ROOT/benches/inc/afe_loop.inc
 
-XDUT   VDD 0 INP INN OUTP OUTN DRVP DRVN VCM TSTEP ATEST EN0 EN1 EN2 EN3 EN4
+XDUT   VDD 0 INP INN OUTP OUTN VCM TSTEP ATEST EN0 EN1 EN2 EN3 EN4 DRVP DRVN
 +      afe_loop
 .include $ROOT/benches/inc/normal.inc
 VTSTEP TSTEP  0      {vcm}

@@ -1,11 +1,11 @@
 timbre-exg recovery from an electrode overload through a reset
 *------------------------------------------------------------------------------
-* overload.sp  300 mV electrode step, minimum reset, 4 edges at 10 MHz
+* overload.sp  300 mV electrode step, minimum reset, 4 edges of CLK
 *------------------------------------------------------------------------------
 * After a reset and six CLK edges at 100 kHz the macro runs normally. At 1 ms
 * INP's electrode steps by 300 mV in 1 us, which drives both outputs to the
 * rails. At 2 ms the host gives the minimum reset pulse (rst_pulse), then 4
-* CLK edges at the fastest CLK, 10 MHz, and CLK stops. The pulse must outlast
+* CLK edges at 32.768 kHz, and CLK stops. The pulse must outlast
 * the electrode's own settling (51 kOhm with 47 nF, 2.4 ms): SETTLE moves the
 * summing node back to FBP, Cin carries that step onto INP, and whatever of
 * it the electrode has not settled at the release reaches the outputs
@@ -18,6 +18,7 @@ timbre-exg recovery from an electrode overload through a reset
 .param rst_pulse = 10m
 .param trst = 2m
 .param trel = {trst + rst_pulse}
+.param tck = {1 / 32768}
 
 .include $ROOT/benches/inc/frontend.inc
 .include $ROOT/benches/inc/logic.inc
@@ -30,10 +31,14 @@ VCLK   CLK_S   0  pwl(0 0 30u 0 30.005u {vdd} 35u {vdd} 35.005u 0 40u 0 40.005u 
 +                     45u {vdd} 45.005u 0 50u 0 50.005u {vdd} 55u {vdd} 55.005u 0
 +                     60u 0 60.005u {vdd} 65u {vdd} 65.005u 0 70u 0 70.005u {vdd}
 +                     75u {vdd} 75.005u 0 80u 0 80.005u {vdd} 85u {vdd} 85.005u 0
-+                     {trel + 50n} 0 {trel + 55n} {vdd} {trel + 100n} {vdd} {trel + 105n} 0
-+                     {trel + 150n} 0 {trel + 155n} {vdd} {trel + 200n} {vdd} {trel + 205n} 0
-+                     {trel + 250n} 0 {trel + 255n} {vdd} {trel + 300n} {vdd} {trel + 305n} 0
-+                     {trel + 350n} 0 {trel + 355n} {vdd} {trel + 400n} {vdd} {trel + 405n} 0)
++                     {trel + 15u} 0 {trel + 15.005u} {vdd}
++                     {trel + 15u + 0.5 * tck} {vdd} {trel + 15.005u + 0.5 * tck} 0
++                     {trel + 15u + tck} 0 {trel + 15.005u + tck} {vdd}
++                     {trel + 15u + 1.5 * tck} {vdd} {trel + 15.005u + 1.5 * tck} 0
++                     {trel + 15u + 2 * tck} 0 {trel + 15.005u + 2 * tck} {vdd}
++                     {trel + 15u + 2.5 * tck} {vdd} {trel + 15.005u + 2.5 * tck} 0
++                     {trel + 15u + 3 * tck} 0 {trel + 15.005u + 3 * tck} {vdd}
++                     {trel + 15u + 3.5 * tck} {vdd} {trel + 15.005u + 3.5 * tck} 0)
 VSHORT SHORT_S 0  0
 VINJ   INJ_S   0  0
 VMON   MON_S   0  0

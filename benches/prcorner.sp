@@ -8,13 +8,13 @@ prcorner: pseudo-resistor and Cfb high-pass corner
 *------------------------------------------------------------------------------
 * XP is held at rest as the OTA's virtual ground holds it, and VX reads the
 * current of each branch. SETTLE is low, as in normal mode.
-VX    XP    0     dc 0.2
-VFB   FBP   0     dc 0.2 ac 1
+VX    XP    0     dc 0.1
+VFB   FBP   0     dc 0.1 ac 1
 VOUT  OUTP  0     dc {vcm} ac 0
 VINP  INP   0     dc {vcm}
 VTSP  CTP   0     dc {vcm}
-VXN   XN    0     dc 0.2
-VFBN  FBN   0     dc 0.2
+VXN   XN    0     dc 0.1
+VFBN  FBN   0     dc 0.1
 VINN  INN   0     dc {vcm}
 VOUN  OUTN  0     dc {vcm}
 VTSN  CTN   0     dc {vcm}
@@ -27,7 +27,7 @@ VSET  SET   0     dc 0
 .control
 op
 let rest_v = v(XP)
-if abs(rest_v - 0.2) < 1e-3
+if abs(rest_v - 0.1) < 1e-3
 
 * admittance of the pseudo-resistor, then of Cfb
 ac dec 50 1e-6 1e3

@@ -4,7 +4,7 @@
 
 .subckt timbre_afe VDD VSS INP INN OUTP OUTN VCM TSTEP ATEST EN0 EN1 EN2 EN3 EN4
 
-Xbias  VDD VSS IB_OTA IB_CMFB IB_TEST                          bias
+Xbias  VDD VSS IB_OTA IB_CMFB IB_TEST IB_CH2A IB_CH2B VSS      bias
 Xota   VDD VSS XP XN OUTP OUTN FBP FBN VCMFB VPU IB_OTA        ota
 Xcmfb  VDD VSS OUTP OUTN VCM VCMFB VPU IB_CMFB                 cmfb
 Xcap   INP INN XP XN OUTP OUTN FBP FBN CTP CTN VSS SETTLE      capnet

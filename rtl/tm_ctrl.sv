@@ -13,12 +13,11 @@
 //   - RST_N low sets it without CLK. After the release it clears on edge 4
 //     if the decoded mode leaves SHORT and INJECT open.
 //   - A change that opens or closes SHORT or INJECT moves the inputs, so
-//     SETTLE is set on edge 3, with the break, and clears on edge 516, the
-//     512th edge after the enables are final. The same holds after a reset
-//     release into a mode with SHORT or INJECT closed.
-// A further change of SHORT or INJECT during the count starts it again. A
-// host that stops CLK gives at least 4 edges after a pin change or a reset
-// release, and 516 when SHORT or INJECT changes.
+//     SETTLE is set on edge 3, with the break, and clears on edge 1028, the
+//     1024th edge after the enables are final (31.25 ms at 32.768 kHz). The
+//     same holds after a reset release into a mode with SHORT or INJECT
+//     closed.
+// A further change of SHORT or INJECT during the count starts it again.
 module tm_ctrl (
     input  logic       CLK,
     input  logic       RST_N,
@@ -34,14 +33,14 @@ module tm_ctrl (
     localparam int MON_BIAS = 3;
 
     // edges from the final enables to the end of SETTLE after a mode change
-    localparam int SETTLE_EDGES = 512;
+    localparam int SETTLE_EDGES = 1024;
 
     logic [2:0] pins_meta;
     logic [2:0] pins_sync;
     logic [3:0] target;
     logic [3:0] target_q;
-    logic [8:0] settle_cnt;
-    logic [8:0] settle_last;
+    logic [9:0] settle_cnt;
+    logic [9:0] settle_last;
     logic       settle_long;
     logic       moving;
     logic       moving_q;
@@ -102,7 +101,7 @@ module tm_ctrl (
     // edge can be missed; only bit 0 of the count changes on it, so SETTLE
     // then falls one edge later, never earlier.
     assign moving      = (target[INJECT:SHORT] != target_q[INJECT:SHORT]);
-    assign settle_last = settle_long ? 9'(SETTLE_EDGES - 1) : 9'd3;
+    assign settle_last = settle_long ? 10'(SETTLE_EDGES - 1) : 10'd3;
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
@@ -118,7 +117,7 @@ module tm_ctrl (
                 EN[4]       <= 1'b1;
             end else begin
                 if (settle_cnt != settle_last)
-                    settle_cnt <= settle_cnt + 9'd1;
+                    settle_cnt <= settle_cnt + 10'd1;
                 EN[4] <= (settle_cnt != settle_last);
             end
         end

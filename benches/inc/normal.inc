@@ -28,4 +28,6 @@ REN4   EN4S   EN4    1k
 +        v(outp)={ns_outp} v(outn)={ns_outn} v(xdut.xota.d1)={ns_d1} v(xdut.xota.d2)={ns_d2}
 +        v(xdut.xota.tail)={ns_tail} v(xdut.vcmfb)={ns_vcmfb}
 +        v(xdut.xbias.pg)={ns_pg} v(xdut.xbias.ng)={ns_ng}
++        v(xdut.xcap.prp1)={ns_fbp} v(xdut.xcap.prp2)={ns_fbp}
++        v(xdut.xcap.prn1)={ns_fbn} v(xdut.xcap.prn2)={ns_fbn}
 .options reltol=1e-4

@@ -34,7 +34,7 @@ reset
 
 * A failed solve must stop the bench, not fall back to a transient.
 optran 1 1 1 0 1 0
-option vntol=5e-4 abstol=1e-10
+option vntol=5e-4 abstol=1e-10 itl1=1000
 op
 
 let settle_mv = 1000 * max(abs(v(xdut.xp) - v(xdut.fbp)), abs(v(xdut.xn) - v(xdut.fbn)))

@@ -11,7 +11,7 @@ module tm_ctrl_check;
 
     // edges on which SETTLE clears after a change of SHORT or INJECT and
     // after a reset release, and the least coverage of each kind
-    localparam int SETTLE_CLEAR = 516;
+    localparam int SETTLE_CLEAR = 1028;
     localparam int RESET_CLEAR  = 4;
     localparam int ENOUGH       = 200;
 

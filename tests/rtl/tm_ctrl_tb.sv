@@ -50,13 +50,13 @@ module tm_ctrl_tb;
         expect_en(at4, {what, ", edge 4"});
     endtask
 
-    // After a change of SHORT or INJECT: SETTLE still set after edge 515 and
-    // clear after edge 516, with CLK stopped between the checks.
+    // After a change of SHORT or INJECT: SETTLE still set after edge 1027
+    // and clear after edge 1028, with CLK stopped between the checks.
     task automatic release_settle(input logic [3:0] mode, input string what);
-        #100 edges(511);
-        expect_en({1'b1, mode}, {what, ", edge 515"});
+        #100 edges(1023);
+        expect_en({1'b1, mode}, {what, ", edge 1027"});
         edges(1);
-        expect_en({1'b0, mode}, {what, ", edge 516"});
+        expect_en({1'b0, mode}, {what, ", edge 1028"});
     endtask
 
     initial begin
@@ -69,7 +69,7 @@ module tm_ctrl_tb;
         #10 rst_n = 1'b1;
         change(5'b10000, 5'b00000, "release");
 
-        // into short mode: SETTLE set with the break on edge 3, held 512
+        // into short mode: SETTLE set with the break on edge 3, held 1024
         // edges after SHORT closes; CLK then stops and the mode holds
         tm_short = 1'b1;
         change(5'b10000, 5'b10001, "short");

@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. .. tools datasheet_table.tcl]
+source [file join $here .. .. doc datasheet_table.tcl]
 
 # makeFile adds a newline and removes the file at cleanupTests
 proc write_file {name text} {

@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set here   [file dirname [file normalize [info script]]]
 set root   [file dirname [file dirname $here]]
-set script [file join $root tools layout_rules.py]
+set script [file join $root layout layout_rules.py]
 set cases  [file join $root build layout_rules_cases]
 set python /opt/eda/bin/python3
 if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {

@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-set script [file join $here .. .. tools merge_fingers.tcl]
+set script [file join $here .. .. layout merge_fingers.tcl]
 
 proc merge {text} {
     set input [makeFile $text in.spice]

@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-set script [file join $here .. .. tools model_fit.tcl]
+set script [file join $here .. .. model model_fit.tcl]
 source $script
 
 #------------------------------------------------------------------------------
@@ -181,5 +181,52 @@ test bad-9 {command line exits non-zero on error} -body {
 test command-1 {command line prints the fitted values} -body {
     exec [info nameofexecutable] $script transfer $transfer
 } -match regexp -result {^gain = 98\.1[0-9]*\nhp = 0\.93[0-9]*\n}
+
+#------------------------------------------------------------------------------
+# parameters from the block benches
+#------------------------------------------------------------------------------
+
+# Cin/Cfb 100, Ctest/Cfb 4, Cp/Cfb 16: noise gain 121. A0 10,000 (80 dB).
+set blocks [dict create ratio 100.0 ratio_test 4.0 cp_over_cfb 16.0 \
+    a0_db 80.0 gbw_hz 4.84e6 p2_hz 2.5e6 fhp_hz 0.2 rpr_ohm 2e12 \
+    temp_c 26.85 white 4e-16 flicker 1e-14 steep 2e-15]
+
+test blocks-1 {gain is the ratio less the loop-gain error} -body {
+    set gain [dict get [model_fit::from_blocks $blocks] gain]
+    near $gain [expr {100.0 / (1.0 + 121.0 / 10000.0)}] 1e-12
+} -result 1
+
+test blocks-2 {the first pole is the gain-bandwidth over the noise gain} -body {
+    near [dict get [model_fit::from_blocks $blocks] lp1] 40e3 1e-12
+} -result 1
+
+test blocks-3 {the pseudo-resistor noise is 8kTR over the ratio squared, plus the steep term} -body {
+    set expected [expr {8 * 1.380649e-23 * 300.0 * 2e12 / 1e4 + 2e-15 / 0.04}]
+    near [dict get [model_fit::from_blocks $blocks] s_hp] $expected 1e-9
+} -result 1
+
+test blocks-4 {a doubled feedback factor error moves the gain} -body {
+    set other [dict replace $blocks cp_over_cfb 137.0]
+    set a [dict get [model_fit::from_blocks $blocks] gain]
+    set b [dict get [model_fit::from_blocks $other] gain]
+    list [near $a 98.804 1e-4] [near $b 97.637 1e-4]
+} -result {1 1}
+
+test blocks-5 {high-pass corner and second pole pass through} -body {
+    set parameters [model_fit::from_blocks $blocks]
+    list [dict get $parameters hp] [dict get $parameters lp2]
+} -result {0.2 2.5e6}
+
+test blocks-bad-1 {a missing block figure fails} -body {
+    model_fit::from_blocks [dict remove $blocks gbw_hz]
+} -returnCodes error -result {no block figure gbw_hz}
+
+test blocks-bad-2 {a garbled block figure fails} -body {
+    model_fit::from_blocks [dict replace $blocks a0_db 8O]
+} -returnCodes error -result {block figure a0_db is '8O', not a number}
+
+test blocks-bad-3 {a zero ratio fails} -body {
+    model_fit::from_blocks [dict replace $blocks ratio 0]
+} -returnCodes error -result {block figure ratio must be positive}
 
 cleanupTests

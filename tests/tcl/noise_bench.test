@@ -6,7 +6,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. .. tools noise_bench.tcl]
+source [file join $here .. .. benches noise_bench.tcl]
 
 # A run folder with a white output density of 1e-7 V/rtHz from 0.1 Hz to
 # 10 kHz and the given gain.txt text (none if gain is empty).

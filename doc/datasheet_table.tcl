@@ -2,7 +2,7 @@
 #------------------------------------------------------------------------------
 # datasheet_table.tcl  datasheet figures table from a signoff run
 #------------------------------------------------------------------------------
-# tclsh tools/datasheet_table.tcl VALUES.csv OUT.rst RUN CONFIG...
+# tclsh doc/datasheet_table.tcl VALUES.csv OUT.rst RUN CONFIG...
 # reads the rows (name, min, max, unit, stretch) of the configurations and
 # every figure of the run's values.csv, and writes one list-table row for
 # each: limit, least, typical (tt), greatest, unit and source. RUN names the
@@ -160,7 +160,7 @@ proc datasheet::table {values_path rows run} {
         "its mismatch samples. Typical is the value at tt, or the median over" \
         "tt's sweep or samples. Extracted means the OTA and the CMFB from their" \
         "layout with every other block on its schematic. This table is written" \
-        "by tools/datasheet_table.tcl." \
+        "by doc/datasheet_table.tcl." \
         "" \
         ".. list-table::" \
         "   :header-rows: 1" \

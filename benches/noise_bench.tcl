@@ -8,7 +8,7 @@
 # vin_uvrms. Any missing or unreadable input is an error and a non-zero exit.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here noise_integrate.tcl]
+source [file join [file dirname $here] tools noise_integrate.tcl]
 
 proc noise_bench {folder} {
     set gain_file [file join $folder gain.txt]

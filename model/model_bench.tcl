@@ -2,11 +2,12 @@
 #------------------------------------------------------------------------------
 # model_bench.tcl  channel model fitted and checked at one corner
 #------------------------------------------------------------------------------
-# Command bench of signoff: runs benches/ac.sp and benches/noise.sp on the
-# transistors of the corner, fits the model's parameters to their transfer
-# and input noise, runs the compiled model with them, and prints both sets
-# of figures. Every file goes to $SIGNOFF_DIR; model.params there holds the
-# fitted parameters at full precision for tools/model_records.tcl.
+# Command bench of signoff: takes the model's parameters from the block
+# benches of the corner (capnet_ratio, ota_ol, prcorner, pair_op and
+# ota_noise), runs the compiled model with them, and compares its midband
+# gain and noise with the macro's own ac and noise benches. Every file goes
+# to $SIGNOFF_DIR; model.params there holds the parameters at full precision
+# for the long records.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here model_fit.tcl]
@@ -14,6 +15,7 @@ source [file join $here model_fit.tcl]
 namespace eval model_bench {
     variable band_low   0.5
     variable band_high  1000
+    variable cfb_pf     0.4
 }
 
 #------------------------------------------------------------------------------
@@ -131,6 +133,7 @@ proc model_bench::peak {path} {
 proc model_bench::run {} {
     variable band_low
     variable band_high
+    variable cfb_pf
 
     set root [pwd]
     set corner [setting SIGNOFF_CORNER]
@@ -147,29 +150,49 @@ proc model_bench::run {} {
     setting SPICE_USERINIT_DIR
     cd $folder
 
-    # Transistors. The ac bench's own sweep ends at 1 MHz, below the second
-    # pole, so the fit's sweep goes on to 100 MHz.
-    set ac_log [simulate ac [transistor_deck $root ac $header $netlist {
-        "ac dec 40 1e-5 100meg"
-        "let transfer = mag(v(outp) - v(outn))"
-        "wrdata ac_transfer.dat transfer"
-    }] ac_transfer.dat]
-    set noise_log [simulate noise [transistor_deck $root noise $header $netlist {
-        "wrdata inoise.dat inoise_spectrum"
-    }] {onoise.dat inoise.dat gain.txt}]
-    set settle_mv [expr {max([printed $ac_log settle_mv], [printed $noise_log settle_mv])}]
-
-    # fit
-    set transfer [model_fit::fit_transfer ac_transfer.dat]
-    set noise [model_fit::fit_noise inoise.dat $band_low $band_high]
-    set parameters [dict create {*}[dict remove $transfer rms_db bounded] \
-        white [dict get $noise white] flicker [dict get $noise flicker] \
-        s_hp [expr {[dict get $noise steep] / [dict get $transfer hp] ** 2}]]
+    # Blocks. Every parameter of the model comes from a bench of one block
+    # at this corner; the macro's ac and noise benches are run only to be
+    # compared with the model.
+    set capnet_log [simulate capnet_ratio \
+        [transistor_deck $root capnet_ratio $header $netlist {}] {}]
+    set ota_log [simulate ota_ol [transistor_deck $root ota_ol $header $netlist {}] {}]
+    set pr_log [simulate prcorner [transistor_deck $root prcorner $header $netlist {}] {}]
+    set pair_log [simulate pair_op [transistor_deck $root pair_op $header $netlist {}] {}]
+    set ota_noise_log [simulate ota_noise \
+        [transistor_deck $root ota_noise $header $netlist {}] inoise.dat]
+    set ota_noise [model_fit::fit_noise inoise.dat $band_low $band_high]
+    set ratio [expr {([printed $capnet_log ratio_p] + [printed $capnet_log ratio_n]) / 2.0}]
+    set ratio_test [expr {([printed $capnet_log test_p] + [printed $capnet_log test_n]) / 2.0}]
+    set blocks [dict create \
+        ratio       $ratio \
+        ratio_test  $ratio_test \
+        cp_over_cfb [expr {[printed $pair_log cgg_pf] / $cfb_pf}] \
+        a0_db       [printed $ota_log a0_db] \
+        gbw_hz      [printed $ota_log gbw_hz] \
+        p2_hz       [printed $ota_log p2_hz] \
+        fhp_hz      [printed $pr_log fhp_hz] \
+        rpr_ohm     [expr {[printed $pr_log rpr_tohm] * 1e12}] \
+        temp_c      $temp \
+        white       [dict get $ota_noise white] \
+        flicker     [dict get $ota_noise flicker] \
+        steep       [dict get $ota_noise steep]]
+    set parameters [model_fit::from_blocks $blocks]
     set text ""
     dict for {name value} $parameters {
         append text [format "%-8s %.9g\n" $name $value]
     }
     model_fit::write_text model.params $text
+
+    # The macro, for comparison. The ac bench's own sweep ends at 1 MHz;
+    # the comparison reads only its peak.
+    set ac_log [simulate ac [transistor_deck $root ac $header $netlist {
+        "wrdata ac_transfer.dat gain"
+    }] ac_transfer.dat]
+    set noise_log [simulate noise [transistor_deck $root noise $header $netlist {}] \
+        {onoise.dat gain.txt}]
+    set settle_mv [tcl::mathfunc::max [printed $ac_log settle_mv] \
+        [printed $noise_log settle_mv] [printed $ota_log settle_mv] \
+        [printed $ota_noise_log settle_mv]]
 
     # model
     simulate model [model_deck $corner $osdi $vcm $temp $parameters] \
@@ -181,23 +204,22 @@ proc model_bench::run {} {
     set model_peak [peak model_transfer.dat]
     set model_vin [noise::integrate model_onoise.dat $band_low $band_high \
         -gain $model_peak -units v]
-    set transistor_db [expr {20 * log10([peak ac_transfer.dat])}]
+    set transistor_db [printed $ac_log gain_db]
     set model_db [expr {20 * log10($model_peak)}]
 
     set figures [list \
         gain_err_db         [expr {$model_db - $transistor_db}] \
         model_gain_db       $model_db \
         transistor_gain_db  $transistor_db \
-        gain_db             [expr {20 * log10([dict get $transfer gain])}] \
-        hp_hz               [dict get $transfer hp] \
-        lp1_hz              [dict get $transfer lp1] \
-        lp2_hz              [dict get $transfer lp2] \
-        lp2_bounded         [dict get $transfer bounded] \
-        fit_rms_db          [dict get $transfer rms_db] \
-        white_nv_rthz       [expr {sqrt([dict get $noise white]) * 1e9}] \
-        flicker_nv_rthz_1hz [expr {sqrt([dict get $noise flicker]) * 1e9}] \
-        steep_nv_rthz_1hz   [expr {sqrt([dict get $noise steep]) * 1e9}] \
-        noise_fit_rms_pct   [expr {[dict get $noise residual] * 100}] \
+        ratio               $ratio \
+        ratio_test          $ratio_test \
+        a0_db               [dict get $blocks a0_db] \
+        hp_hz               [dict get $parameters hp] \
+        lp1_hz              [dict get $parameters lp1] \
+        lp2_hz              [dict get $parameters lp2] \
+        white_nv_rthz       [expr {sqrt([dict get $parameters white]) * 1e9}] \
+        flicker_nv_rthz_1hz [expr {sqrt([dict get $parameters flicker]) * 1e9}] \
+        noise_fit_rms_pct   [expr {[dict get $ota_noise residual] * 100}] \
         vin_uvrms           [expr {$vin * 1e6}] \
         model_vin_uvrms     [expr {$model_vin * 1e6}] \
         noise_err_pct       [expr {($model_vin / $vin - 1) * 100}] \

@@ -1,7 +1,7 @@
 #------------------------------------------------------------------------------
 # curves.gp  datasheet curves from the benches' data files
 #------------------------------------------------------------------------------
-# gnuplot -e "spec='build/signoff/timbre/spec'; out='doc'" tools/curves.gp
+# gnuplot -e "spec='build/signoff/timbre/spec'; out='doc'" doc/curves.gp
 # reads what benches/ac.sp, noise.sp and ecg.sp wrote in their run folders
 # (ac_gain.dat at each corner, inoise.dat and ecg.dat at tt).
 

@@ -6,7 +6,7 @@
 package require Tcl 8.6
 package provide model_fit 1.0
 
-source [file join [file dirname [file normalize [info script]]] noise_integrate.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tools noise_integrate.tcl]
 
 namespace eval model_fit {
     namespace export read_pairs fit_noise fit_transfer magnitude
@@ -326,6 +326,51 @@ proc model_fit::fit_transfer {path {floor_db 40}} {
     }
     return [dict create gain $gain hp $hp lp1 $lp1 lp2 $lp2 rms_db $rms_db \
         bounded $bounded]
+}
+
+#------------------------------------------------------------------------------
+# parameters from the block benches
+#------------------------------------------------------------------------------
+
+# The model's parameters from figures of the blocks at one corner: the
+# capacitor network's ratios (Cin/Cfb, Ctest/Cfb), the pair's gate
+# capacitance over Cfb, the OTA's open-loop gain, gain-bandwidth product and
+# second pole, the pseudo-resistor's corner and rest resistance, and the
+# OTA's input noise with the capacitive scaling (white, flicker and steep
+# coefficients of its fit). The feedback factor is Cfb over everything on
+# the summing node. The pseudo-resistors' noise is 4kT/R a side into the
+# summing node, 8kT R / ratio^2 at the model's high-pass node.
+proc model_fit::from_blocks {figures} {
+    foreach name {ratio ratio_test cp_over_cfb a0_db gbw_hz p2_hz fhp_hz rpr_ohm
+                  temp_c white flicker steep} {
+        if {![dict exists $figures $name]} {
+            error "no block figure $name"
+        }
+        set value [dict get $figures $name]
+        if {![string is double -strict $value]} {
+            error "block figure $name is '$value', not a number"
+        }
+        set $name $value
+    }
+    foreach name {ratio a0_db gbw_hz p2_hz fhp_hz rpr_ohm} {
+        if {!([set $name] > 0)} {
+            error "block figure $name must be positive"
+        }
+    }
+    set boltzmann 1.380649e-23
+    set kelvin [expr {$temp_c + 273.15}]
+    set a0 [expr {10.0 ** ($a0_db / 20.0)}]
+    set noise_gain [expr {1.0 + $ratio + $ratio_test + $cp_over_cfb}]
+    set s_hp [expr {8.0 * $boltzmann * $kelvin * $rpr_ohm / ($ratio * $ratio)
+                    + $steep / ($fhp_hz * $fhp_hz)}]
+    return [dict create \
+        gain    [expr {$ratio / (1.0 + $noise_gain / $a0)}] \
+        hp      $fhp_hz \
+        lp1     [expr {$gbw_hz / $noise_gain}] \
+        lp2     $p2_hz \
+        white   $white \
+        flicker $flicker \
+        s_hp    $s_hp]
 }
 
 #------------------------------------------------------------------------------
