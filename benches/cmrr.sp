@@ -14,7 +14,8 @@ timbre-exg common-mode rejection at 50 Hz
 * 100 ms to 200 ms (two periods of 20 Hz, five of 50 Hz) the differential
 * output is correlated with each frequency: the 20 Hz part over the
 * differential input is the differential gain, the 50 Hz part over the electrode common-mode
-* swing the common-mode to differential gain, and CMRR is their ratio.
+* swing the common-mode to differential gain, and CMRR is their ratio. The
+* mean output CM over the same window is the sample's CM offset at rest.
 
 .include $ROOT/benches/inc/frontend.inc
 .include $ROOT/benches/inc/logic.inc
@@ -71,5 +72,11 @@ let acm_db = db(acm)
 echo "adm_db = $&adm_db"
 echo "acm_db = $&acm_db"
 echo "cmrr_db = $&cmrr_db"
+
+* output CM at rest: its mean over the window, whole periods of both tones
+let out_cm = (v(outp) + v(outn)) / 2 - v(vcm)
+meas tran cm_mean avg out_cm from=100m to=200m
+let cm_rest_mv = 1000 * abs(cm_mean)
+echo "cm_rest_mv = $&cm_rest_mv"
 .endc
 .end

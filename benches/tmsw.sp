@@ -65,11 +65,14 @@ Cclk     clk      0         100f
 * and X to 1 as two rising edges of CLK.
 .model rx     adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model tx     dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n
+* EN4 leaves the co-simulation inverted (rtl/tm_ctrl_cosim.sv)
+.model tx_n   dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=2n t_fall=2n
 .model logic  d_cosim simulation="ivlng" sim_args=["$ROOT/build/tm_ctrl_cosim.vvp"]
 
 Arx   [tm_mon tm_inj tm_short rst_n clk]  [d_mon d_inj d_short d_rst d_clk]  rx
-Actl  [d_mon d_inj d_short d_rst d_clk]   [d_en4 d_en3 d_en2 d_en1 d_en0]    logic
-Atx   [d_en4 d_en3 d_en2 d_en1 d_en0]     [en4 en3 en2 en1 en0]              tx
+Actl  [d_mon d_inj d_short d_rst d_clk]   [d_en4n d_en3 d_en2 d_en1 d_en0]   logic
+Atx   [d_en3 d_en2 d_en1 d_en0]           [en3 en2 en1 en0]                  tx
+Atxn  [d_en4n]                            [en4]                              tx_n
 
 *------------------------------------------------------------------------------
 * switches under test
