@@ -8,7 +8,11 @@ timbre-exg OTA input noise with a noiseless feedback network
 * summing node for the DC level. The OTA and its bias are then the only
 * sources, and the noise referred to the electrodes is the OTA's own input
 * noise times (Cin + Cfb + Ctest + Cp) / Cin, Cp being the pair's gate
-* capacitance. Writes inoise.dat for the model's fit.
+* capacitance, and cpar the wiring and plate capacitance from each summing
+* node to ground (the channel model's bench sets it from the capacitor
+* network's own bench). Writes inoise.dat for the model's fit.
+
+.param cpar = 0
 
 VSUPPLY VDD   0      {vdd}
 VREF   VCM    0      {vcm}
@@ -27,6 +31,8 @@ CINN   INN    XN     40p
 CFBN   OUTN   XN     400f
 CTN    VCM    XN     1.6p
 RPRN   FBN    XN     1e15 noisy=0
+CPARP  XP     0      {cpar}
+CPARN  XN     0      {cpar}
 
 * inputs and ADC load
 VSIGP  INP    VCM    dc 0 ac 0.5

@@ -15,7 +15,6 @@ source [file join $here model_fit.tcl]
 namespace eval model_bench {
     variable band_low   0.5
     variable band_high  1000
-    variable cfb_pf     0.4
 }
 
 #------------------------------------------------------------------------------
@@ -133,7 +132,6 @@ proc model_bench::peak {path} {
 proc model_bench::run {} {
     variable band_low
     variable band_high
-    variable cfb_pf
 
     set root [pwd]
     set corner [setting SIGNOFF_CORNER]
@@ -154,19 +152,34 @@ proc model_bench::run {} {
     # at this corner; the macro's ac and noise benches are run only to be
     # compared with the model.
     set capnet_log [simulate capnet_ratio \
-        [transistor_deck $root capnet_ratio $header $netlist {}] {}]
+        [transistor_deck $root capnet_ratio $header $netlist {
+            "alter @VCTN[acmag] = 0"
+            "alter @VREST[acmag] = 1"
+            "ac lin 1 10 10"
+            "let xp_total_ff = mag(i(VXP)) / (2 * pi * 10) * 1e15"
+            "let xn_total_ff = mag(i(VXN)) / (2 * pi * 10) * 1e15"
+            "echo \"xp_total_ff = $&xp_total_ff\""
+            "echo \"xn_total_ff = $&xn_total_ff\""
+        }] {}]
     set ota_log [simulate ota_ol [transistor_deck $root ota_ol $header $netlist {}] {}]
     set pr_log [simulate prcorner [transistor_deck $root prcorner $header $netlist {}] {}]
     set pair_log [simulate pair_op [transistor_deck $root pair_op $header $netlist {}] {}]
-    set ota_noise_log [simulate ota_noise \
-        [transistor_deck $root ota_noise $header $netlist {}] inoise.dat]
-    set ota_noise [model_fit::fit_noise inoise.dat $band_low $band_high]
+    # the summing nodes' capacitance to ground beyond the three capacitors
     set ratio [expr {([printed $capnet_log ratio_p] + [printed $capnet_log ratio_n]) / 2.0}]
-    set ratio_test [expr {([printed $capnet_log test_p] + [printed $capnet_log test_n]) / 2.0}]
+    set ratio_test [expr {([printed $capnet_log ctest_p] + [printed $capnet_log ctest_n]) / 2.0}]
+    set cfb_pf [expr {([printed $capnet_log cfb_p_ff] + [printed $capnet_log cfb_n_ff]) / 2000.0}]
+    set total_pf [expr {([printed $capnet_log xp_total_ff] + [printed $capnet_log xn_total_ff]) / 2000.0}]
+    set cpar_pf [expr {max(0.0, $total_pf - $cfb_pf * (1.0 + $ratio + $ratio_test))}]
+    set deck [transistor_deck $root ota_noise $header $netlist {}]
+    if {![regsub -line {^\.param cpar = 0$} $deck ".param cpar = ${cpar_pf}p" deck]} {
+        error "benches/ota_noise.sp has no line .param cpar = 0"
+    }
+    set ota_noise_log [simulate ota_noise $deck inoise.dat]
+    set ota_noise [model_fit::fit_noise inoise.dat $band_low $band_high]
     set blocks [dict create \
         ratio       $ratio \
         ratio_test  $ratio_test \
-        cp_over_cfb [expr {[printed $pair_log cgg_pf] / $cfb_pf}] \
+        cp_over_cfb [expr {([printed $pair_log cgg_pf] + $cpar_pf) / $cfb_pf}] \
         a0_db       [printed $ota_log a0_db] \
         gbw_hz      [printed $ota_log gbw_hz] \
         p2_hz       [printed $ota_log p2_hz] \
@@ -213,6 +226,7 @@ proc model_bench::run {} {
         transistor_gain_db  $transistor_db \
         ratio               $ratio \
         ratio_test          $ratio_test \
+        cpar_pf             $cpar_pf \
         a0_db               [dict get $blocks a0_db] \
         hp_hz               [dict get $parameters hp] \
         lp1_hz              [dict get $parameters lp1] \
