@@ -37,7 +37,7 @@ VSIGN  ELN     BODY  dc 0
 
 VSUPPLY VSUP   0     {vdd}
 
-.options method=gear
+.options method=gear reltol=1e-4
 
 .csparam tsettle = 255u
 .csparam t_step = {t_step}
@@ -46,7 +46,7 @@ VSUPPLY VSUP   0     {vdd}
 .csparam t_read2 = {t_step + 200u}
 
 .control
-tran 1u $&t_read2
+tran 5u $&t_read2
 .include $ROOT/benches/inc/settle_read.ctl
 let vdiff = v(outp) - v(outn)
 meas tran vbefore avg vdiff from=$&t_before to=$&t_step

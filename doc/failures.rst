@@ -458,6 +458,117 @@ Fix
    flow/tm_ctrl/config.mk sets CORE_UTILIZATION to 45 in place of a die, so
    the die follows the synthesised area.
 
+22. Series diode stages leaked into their midpoints
+--------------------------------------------------
+
+Seen
+   With three stages of one thick-oxide PMOS and one thick-oxide NMOS diode
+   each, XP sat 14.9 mV below FBP at the ac bench's operating point at
+   ss_cold (op_ac, limit 5 mV); the midpoints sat 10 and 15 mV low.
+
+Cause
+   Each NMOS diode's source and drain junctions to VSS leak about 1e-17 A
+   at 0 C, and every stage's resistance is near 80 TOhm there, so each stage
+   adds about 5 mV. A solve with abstol 1e-16 gave the same figure, so it is
+   the circuit's, not Newton's.
+
+Fix
+   Each stage is two PMOS diodes in anti-parallel with every well on FBP,
+   within millivolts of the diodes' terminals, so no junction of the stack
+   is biased. Only the settle switch's drain junction leaks into XP: op_ac
+   2.1 mV at ss_cold.
+
+23. The settle switch's off channel set the high-pass corner at ff_hot
+---------------------------------------------------------------------
+
+Seen
+   Three stages tripled the pseudo-resistance in benches/prcorner.sp
+   (0.24 Hz at ff_hot), but the macro's ac bench still gave hp_hz 0.70 Hz
+   there against 0.93 Hz with one stage.
+
+Cause
+   The 0.3/0.45 um thick-oxide settle switch is off at VGS = -0.1 V with
+   the summing node near 0.1 V; at 70 C and fast MOS its subthreshold
+   channel conducts near 1 pS, more than the whole stack.
+
+Fix
+   The switch is 4.5 um long: 0.2 to 0.6 MOhm when on, still far below
+   what the 1 ms settle needs, and hp_hz 0.33 Hz at ff_hot (row hp, limit
+   0.5 Hz).
+
+24. A diode gate on the summing node took 0.09 dB of gain
+---------------------------------------------------------
+
+Seen
+   With every stage 10 um long the gain fell from 39.88 to 39.79 dB at tt.
+
+Cause
+   In anti-parallel PMOS diodes one gate of the last stage sits on XP. Its
+   3 um2 of thick oxide couple XP to the channel and to the well on FBP,
+   about 5 fF in parallel with the 400 fF Cfb.
+
+Fix
+   The last stage is 1 um long (0.3 um2 of gate), the two upper stages 10
+   um; the rest resistance falls by 5% and the gain is 39.86 dB at tt.
+
+25. The normal-mode solve failed with the stack's midpoints
+-----------------------------------------------------------
+
+Seen
+   After the settle transient the normal-mode operating point failed at
+   ss_cold ("gmin stepping failed", "source stepping failed").
+
+Cause
+   The midpoints are held by nothing but the diodes at 0 C, hundreds of
+   teraohms, and started from whatever the settle transient left.
+
+Fix
+   benches/inc/normal.inc puts the midpoints (PRP1, PRP2, PRN1, PRN2, nets of
+   capnet itself, so the extracted netlist keeps them) in the nodesets at
+   FBP and FBN, and settle_op.ctl allows 1,000 iterations. Tried and
+   dropped: abstol 1e-15 with vntol 1 uV, and abstol 1e-15 with vntol 0.5 mV;
+   both failed at tt and ss_cold, so abstol stays 100 pA.
+
+26. EN4 at the logic benches' operating point without a gate
+------------------------------------------------------------
+
+Seen
+   With the XSPICE OR gate of failure 19 removed and EN4's bridge set to
+   drive VDD for an unknown level, the tran bench's operating point still
+   had EN4 at 0 and needed gmin stepping.
+
+Cause
+   d_cosim drives every output low at its first call, before the
+   co-simulation has run, so the bridge never sees an unknown level.
+
+Fix
+   rtl/tm_ctrl_cosim.sv hands EN4 out inverted and the benches' bridge for
+   it maps a low to VDD. The operating point is then the reset state, as
+   RST_N low sets it, with no element added between the logic and tmsw.
+
+27. The input pair's VSD at the skewed corners
+----------------------------------------------
+
+Seen
+   At sf, 1.32 V, 70 C with fast passives the pair keeps 124 mV of VSD
+   (row pair_vsd, limit 150 mV) and the OTA 69.2 dB of open-loop gain
+   (``signoff sim studies/timbre_crossings.toml ac ota_ol --corner
+   sf_hi_hot_bcs``).
+
+Cause
+   The tail sits a fast PMOS VSG above the summing node, which sits a slow
+   NMOS follower VGS below the output, while D1 sits at the slow NMOS VGS of
+   the second stage.
+
+Attempts
+   The second stage's self-cascodes (8/4 over 2/4 um) were shortened to
+   lower D1, on the schematic of every block: at L = 0.5, 1 and 2 um the
+   pair's VSD at sf_hi_hot_bcs became 255, 240 and 197 mV and the open-loop
+   gain 86.1, 85.4 and 84.4 dB, but cm_rest at ff_hot rose from 13.8 mV to
+   27.3, 25.2 and 20.5 mV (limit 15), because the lower D1 leaves the load
+   stacks less drain voltage and the CM loop less gain. None was kept; the
+   fault stays open in signoff/pending.
+
 Layout
 ------
 
@@ -492,3 +603,35 @@ Problems met while drawing the OTA (layout/ota.tcl) and the CMFB
   the lower reversed, share one centroid.
 - Two rings sharing one edge between rows put their contact bars out of
   step (CntB.*): the rings stand 0.6 um apart.
+
+Problems met while drawing the reference (layout/bias.tcl) and the test
+switches (layout/tmsw.tcl), each with its fix:
+
+- With CH2_ON low and the channel-2 copies' gates grounded, each copy still
+  sank 2.5 nA at ff_hot, since a thin-oxide copy at VGS = 0 conducts in
+  subthreshold there: each output has a thick-oxide drain switch (4 pA).
+- With the copies' gates left on NG and only the drains switched, their
+  thin-oxide gate current (1.5 nA a stack at ff_hot) loaded NG and moved
+  IB_OTA 0.33% when channel 2 switched: the copies take their gate from G2,
+  joined to NG by a thick-oxide pass switch and grounded by a clamp (0.08%).
+- The generator's conn_gates joined the PMOS pair's dummy fingers to PG, so
+  LVS kept them as devices: only the active fingers' gate contacts are
+  joined, and each dummy's gate is tied to its ring.
+- The generator's contacts on 0.3 and 0.5 um devices fell below the
+  Metal1 and Metal2 minimum areas (M1.d, M2.d): the scripts draw those
+  devices without strip vias and paint the minimum areas themselves.
+- Signoff rewrites an extracted resistor into the schematic's bends form,
+  which gave the bent reference resistor 4% less resistance than the kit's
+  own formula: the schematic gives it as its drawn centre line,
+  w=1u l=180.92u.
+- At l = 0.13 um a strip's via pad and its gate's via pad on the
+  channel-side contact came 0.05 to 0.16 um apart (M2 needs 0.21 um): the
+  rings of tmsw have no contacts on their channel side, and gates leave on
+  Metal1 straight across it.
+- A shared middle strip of the NAND's two-finger NMOS stack found no room
+  for Metal1's minimum area between the gate contacts: the stack is two
+  single-finger devices joined on Metal2.
+- A DRC run in KLayout's deep mode reported no error where signoff's flat
+  run found 92 (Metal1 necks, Metal2 pads 0.20 um apart): the decks are run
+  as signoff runs them.
+

@@ -6,6 +6,16 @@
 set benches {bias_op pair_op leakage prcorner settle_sw tmsw ota_alone cmfb_alone
              ac ota_ol noise loop}
 set corners {ss_lo_cold ss_hi_cold ss_lo_hot ff_lo_hot ff_hi_cold ss_bcs ff_wcs}
+foreach skew {sf fs} {
+    foreach supply {lo hi} {
+        foreach heat {cold hot} {
+            foreach passives {bcs wcs} {
+                lappend corners ${skew}_${supply}_${heat}_$passives
+            }
+        }
+    }
+}
+lappend corners sf_lo_hot_rbcs_cwcs
 
 # Rows that the configuration holds at typical alone are printed by signoff
 # sim at every corner it is given; the record lists them apart.
