@@ -19,7 +19,7 @@ PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCHES    := ac ota_ol noise cmrr loop startup supply inject tran ecg \
               leakage prcorner bias_op tmsw recover cm5mv overload cmstep
-DRAWN      := ota cmfb bias tmsw
+DRAWN      := ota cmfb bias tmsw capnet
 CONFIGS    := $(wildcard signoff/*.toml)
 RUNS       := $(filter-out %.limits.toml,$(CONFIGS))
 

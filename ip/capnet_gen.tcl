@@ -30,7 +30,7 @@ proc section {file title} {
 # of them on the summing node, whose only DC path is the 36 TOhm pseudo-resistor,
 # leave ngspice's DC solution to cancel 18 S against 2e-14 S, and the operating
 # point fails (doc/failures.rst). The bottom plate's substrate capacitance then
-# sits on the summing node, which the wire loads below carry.
+# sits on the summing node, where the extracted netlist carries it.
 proc units {file prefix count summing driven side} {
     for {set i 1} {$i <= $count} {incr i} {
         puts $file [format "X%-9s %-4s %-4s cap_cmim w=%s l=%s" \
@@ -111,13 +111,6 @@ foreach {side input summing output feedback test} {
     puts $file [format "X%-9s %-6s %-6s %-6s %-6s sg13_hv_nmos w=%s l=%s ng=1" \
         SW$side $summing SETTLE $feedback VSS $::sw_w $::sw_l]
 
-    puts $file "* estimated wire loads"
-    puts $file [format "%-10s %-5s %-5s %-5s ; %s" CWIN$side $summing VSS     4p   "Cin bottom plate, 10%"]
-    puts $file [format "%-10s %-5s %-5s %-5s ; %s" CWFB$side $summing VSS     40f  "Cfb bottom plate, 10%"]
-    puts $file [format "%-10s %-5s %-5s %-5s ; %s" CWCT$side $summing VSS     160f "Ctest bottom plate, 10%"]
-    puts $file [format "%-10s %-5s %-5s %-5s ; %s" CWINT$side $input  VSS     0.4p "Cin top plate and input wiring"]
-    puts $file [format "%-10s %-5s %-5s %-5s ; %s" CWX$side  $summing VSS     0.5p "summing node wiring"]
-    puts $file [format "%-10s %-5s %-5s %-5s ; %s" CWXO$side $summing $output 2f   "across Cfb, 0.04 dB of gain"]
 }
 
 puts $file ""
