@@ -9,6 +9,7 @@ timbre-exg output common mode at full swing
 .include $ROOT/benches/inc/frontend.inc
 
 .include $ROOT/benches/inc/release.inc
+.include $ROOT/benches/inc/reset_op.inc
 RTSTEP TSTEP  VCM    1k
 
 VSIGP  ELP     BODY  sin(0 2.5m 20)
@@ -18,11 +19,11 @@ VSUPPLY VSUP   0     {vdd}
 
 BCM    OUTCM   0  v = (v(outp) + v(outn)) / 2 - v(vcm)
 
-.options method=gear
+.options method=gear reltol=1e-4
 
 .control
 tran 50u 200m
-let tsettle = 99u
+let tsettle = 0.99m
 .include $ROOT/benches/inc/settle_read.ctl
 meas tran cm_max max v(outcm) from=100m to=200m
 meas tran cm_min min v(outcm) from=100m to=200m

@@ -50,7 +50,7 @@ BCC    CC      0  v = v(outd) * cos(2 * pi * 50 * time)
 BBS    BS      0  v = v(cmi) * sin(2 * pi * 50 * time)
 BBC    BC      0  v = v(cmi) * cos(2 * pi * 50 * time)
 
-.options method=gear
+.options method=gear reltol=1e-4
 
 .csparam corr_from = 100m
 .csparam corr_to = 200m

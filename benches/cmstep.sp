@@ -13,6 +13,7 @@ timbre-exg recovery from a body common-mode step
 
 .include $ROOT/benches/inc/frontend.inc
 .include $ROOT/benches/inc/release.inc
+.include $ROOT/benches/inc/reset_op.inc
 RTSTEP TSTEP  VCM    1k
 
 * one step source for both electrodes
@@ -27,7 +28,7 @@ BDEV   DEV     0  v = max(abs(v(outp) - v(vcm)), abs(v(outn) - v(vcm)))
 
 .control
 tran 20u 30m
-let tsettle = 99u
+let tsettle = 0.99m
 .include $ROOT/benches/inc/settle_read.ctl
 meas tran dev_max max v(dev) from=5m to=30m
 meas tran end_dev find v(dev) at=30m

@@ -32,7 +32,7 @@ VSUPPLY VSUP   0     {vdd}
 
 BOUTD  OUTD    0  v = v(outp) - v(outn)
 
-.options method=gear
+.options method=gear reltol=1e-4
 
 .control
 save v(outd) v(xdut.xp) v(xdut.xn) v(xdut.fbp) v(xdut.fbn) v(outp) v(outn)

@@ -8,6 +8,7 @@ timbre-exg supply current
 .include $ROOT/benches/inc/frontend.inc
 
 .include $ROOT/benches/inc/release.inc
+.include $ROOT/benches/inc/reset_op.inc
 VTSTEP TSTEP  0      {vcm}
 
 VSIGP  ELP     BODY   dc 0
@@ -15,11 +16,11 @@ VSIGN  ELN     BODY   dc 0
 
 VSUPPLY VSUP  0      {vdd}
 
-.options method=gear
+.options method=gear reltol=1e-4
 
 .control
 tran 20u 4m
-let tsettle = 99u
+let tsettle = 0.99m
 .include $ROOT/benches/inc/settle_read.ctl
 meas tran isup avg i(vsupply) from=2m to=4m
 let idd = -isup * 1e6

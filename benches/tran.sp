@@ -37,7 +37,7 @@ BOUTD  OUTD    0  v = v(outp) - v(outn)
 BIND   IND     0  v = v(elp) - v(eln) - eoffset
 .include $ROOT/benches/inc/correlate.inc
 
-.options method=gear
+.options method=gear reltol=1e-4
 
 .csparam corr_from = 100m
 .csparam corr_to = 200m

@@ -546,6 +546,27 @@ Fix
    it maps a low to VDD. The operating point is then the reset state, as
    RST_N low sets it, with no element added between the logic and tmsw.
 
+28. The settle-state benches lost their operating point at ss_cold
+------------------------------------------------------------------
+
+Seen
+   cmstep.sp printed settle_mv 45.8 mV at ss_cold, and cm5mv.sp and
+   supply.sp stopped on "timestep too small" within 10 us, with the
+   capacitor network extracted.
+
+Cause
+   These benches solve the operating point with SETTLE driven high. The
+   pseudo-resistors' midpoints are held by femtosiemens at 0 C, and Newton,
+   gmin stepping and source stepping all failed there, with nodesets and
+   with itl1 1000, pivtol 1e-19 or gmin 1e-15 alike. ngspice's transient
+   fallback then left XP 0.4 V above FBP, and the 100 us settle state of
+   benches/inc/release.inc did not take it back through the 4.5 um switch.
+
+Fix
+   The settle state of release.inc lasts 1 ms, over 20 time constants of
+   the switch at ss_cold; the three benches take the nodesets of
+   reset_op.inc and reltol 1e-4. settle_mv is then 0.006 mV at ss_cold.
+
 27. The input pair's VSD at the skewed corners
 ----------------------------------------------
 
