@@ -35,21 +35,16 @@ XON     vddon 0 von vcmfb2 vtest2 vona vonb vddon bias
 * Operating point and figures
 *------------------------------------------------------------------------------
 .control
-save all @n.xdut.xms1.nsg13_lv_nmos[ids] @n.xdut.xms3d.nsg13_hv_pmos[ids]
-save @n.xdut.xmn2c.nsg13_lv_nmos[ids]
 op
 let iout_ua    = -i(vota)*1e6
 let iout_lo_ua = -i(vcmfb)*1e6
 let iout_hi_ua = -i(vtest)*1e6
-let icore_ua   = @n.xdut.xmn2c.nsg13_lv_nmos[ids]*1e6
 let idd_ua     = -i(vdd)*1e6
-let istart_na  = @n.xdut.xms1.nsg13_lv_nmos[ids]*1e9
-let ipull_na   = @n.xdut.xms3d.nsg13_hv_pmos[ids]*1e9
 let vr_mv      = (v(vdd)-v(xdut.S2))*1e3
 let vng        = v(xdut.NG)
 let vpg        = v(xdut.PG)
 let vst        = v(xdut.ST)
-print iout_ua iout_lo_ua iout_hi_ua icore_ua idd_ua istart_na ipull_na vr_mv vng vpg vst
+print iout_ua iout_lo_ua iout_hi_ua idd_ua vr_mv vng vpg vst
 
 * second-channel outputs: leakage with CH2_ON low, current with it high, and
 * the move of IB_OTA between the two

@@ -39,7 +39,14 @@ VPL   GLV   0     dc 0.1
 ILV   VDD   SLV   dc 6u
 XLV   DRN   GLV   SLV   SLV   sg13_lv_pmos w=400u l=4u ng=40
 
-.options method=gear
+* Femtoampere currents need an abstol far below ngspice's default
+* picoampere. The pseudo-resistors' midpoints are held by femtosiemens, and
+* at ss_cold Newton found no solution with them alone, only the transient
+* fallback, which left 0.1 pA of gmin current in the reading; rshunt puts
+* 1e-16 S from every node to ground, which adds 1e-5 pA at 0.1 V to the
+* figure and lets the solve converge.
+.options method=gear abstol=1e-17 rshunt=1e16
+.nodeset v(xnet.prp1)=0.1 v(xnet.prp2)=0.1 v(xnet.prn1)=0.1 v(xnet.prn2)=0.1
 
 .control
 op

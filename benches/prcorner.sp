@@ -24,6 +24,10 @@ VSET  SET   0     dc 0
 
 .options method=gear
 
+* The pseudo-resistors' midpoints are held by femtosiemens, so they start at
+* the rest level.
+.nodeset v(xdut.prp1)=0.1 v(xdut.prp2)=0.1 v(xdut.prn1)=0.1 v(xdut.prn2)=0.1
+
 .control
 op
 let rest_v = v(XP)

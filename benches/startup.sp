@@ -41,15 +41,14 @@ VMCH2B  dch2b   ib_ch2b  0
 * Transient and figures
 *------------------------------------------------------------------------------
 .save v(vdd) v(ib_ota) v(xdut.st) i(vmota) i(vmcmfb) i(vmtest) i(vmch2a) i(vmch2b)
-.save @n.xdut.xms1.nsg13_lv_nmos[ids]
 .tran 10n {tmeas} 0 {tmax} uic
 
 .meas tran iref_a    FIND i(vmota)                         AT={tmeas}
-.meas tran istart_a  FIND @n.xdut.xms1.nsg13_lv_nmos[ids]  AT={tmeas}
+.meas tran vst_v     FIND v(xdut.st)                       AT={tmeas}
 .meas tran vpin_v    FIND v(ib_ota)                        AT={tmeas}
 .meas tran ich2_a    FIND i(vmch2a)                        AT={tmeas}
 .meas tran iref_ua   param='iref_a*1e6'
-.meas tran istart_na param='istart_a*1e9'
+.meas tran vst_mv    param='vst_v*1e3'
 .meas tran ich2_na   param='ich2_a*1e9'
 
 .end

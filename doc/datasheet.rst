@@ -7,9 +7,13 @@ timbre-exg datasheet
 timbre-exg is a fully differential, capacitively coupled ECG front end on
 IHP SG13G2 for one 1.08 to 1.32 V supply over 0 to 70 C, with no trim. Each
 electrode reaches its summing node (XP, XN) through Cin of 40 pF, and Cfb of
-400 fF with a thick-oxide pseudo-resistor closes each side from its output,
-so the midband gain is 100 (40 dB) with inversion: OUTP - OUTN is -100
-times INP - INN. The OTA is a two-stage Miller amplifier
+400 fF with a pseudo-resistor closes each side from its output, so the
+midband gain is 100 (40 dB) with inversion: OUTP - OUTN is -100 times
+INP - INN. Each pseudo-resistor is three stages of anti-parallel
+thick-oxide PMOS diodes with their wells on the feedback node; the stages
+split a large output swing, so the high-pass corner stays at 0.33 Hz at
+ff_hot and the baseline recovers from the ambulatory ECG standard's
+impulse test at every MOS corner at 37 C. The OTA is a two-stage Miller amplifier
 with a weak-inversion thick-oxide PMOS input pair of 800/4 um a side and
 load stacks ten times as long, so the loads add almost nothing to the
 input-referred flicker noise. The pseudo-resistors close the DC loop from
@@ -71,7 +75,7 @@ VCM                        in      output CM reference, 0.5 V, no DC current
 TM_SHORT, TM_INJ, TM_MON   in      static test pins, asynchronous
 TSTEP                      in      tester step for injection
 ATEST                      inout   analog test pin
-CLK                        in      test-mode clock, at most 10 MHz, may stop
+CLK                        in      free-running 32.768 kHz clock
 RST_N                      in      active-low asynchronous reset
 =========================  ======  ===========================================
 
@@ -96,21 +100,22 @@ of RST_N; a pin that changes close to an edge can be taken one edge later.
 
 - Hold RST_N low while the supply comes up. RST_N low sets normal mode and
   SETTLE, which ties each summing node to its feedback node, without CLK.
-- CLK may run at up to 10 MHz and may stop at any time; the enables hold.
+- CLK is a free-running 32.768 kHz clock. Channel 1 uses no edge once
+  SETTLE has cleared, so the enables and the amplifier hold if it stops.
 - On a mode change, enables that turn off fall on edge 3 and enables that
   turn on rise on edge 4.
 - A change that opens or closes SHORT or INJECT sets SETTLE on edge 3 and
-  clears it on edge 516, the 512th edge after the enables are final; a
-  further such change starts the count again. At least 12 ms must pass
-  from edge 4 to edge 516. At 32.768 kHz the count takes 15.6 ms, and a
-  faster CLK must stop after edge 4 for the rest. The summing nodes then
-  hold while the short switches move the pins and the electrodes settle
-  behind them (51 kOhm with 47 nF, 2.4 ms).
+  clears it on edge 1028, the 1024th edge after the enables are final
+  (31.4 ms at 32.768 kHz); a further such change starts the count again.
+  The summing nodes hold while the short switches move the pins and the
+  electrodes settle behind them (51 kOhm with 47 nF, 2.4 ms), so an
+  electrode offset of 150 mV on each side (300 mV differential) is
+  settled at the release.
 - After the release of RST_N, SETTLE clears on edge 4 in normal mode and
-  on edge 516 in a mode with SHORT or INJECT closed, with the same 12 ms.
-- After an input overload, give a reset pulse of at least 10 ms, then at
-  least 4 CLK edges at any rate. The summing nodes settle during the pulse,
-  whose length is set by the electrode's own settling.
+  on edge 1028 in a mode with SHORT or INJECT closed.
+- After an input overload, give a reset pulse of at least 10 ms, then 4
+  CLK edges. The summing nodes settle during the pulse, whose length is set
+  by the electrode's own settling.
 - With electrode DC offset present at power-up, hold RST_N until the
   electrodes have settled; the outputs follow whatever of the electrode's
   recovery is left at the release (doc/failures.rst, failure 15).
@@ -128,15 +133,14 @@ RST_N released         4                    SETTLE clears (normal mode)
 pin change             3                    old enables fall; SETTLE set if
                                             SHORT or INJECT changes
 pin change             4                    new enables rise
-pin change             516, >= 12 ms        SETTLE clears
-                       after edge 4
+pin change             1028 (31.4 ms)       SETTLE clears
 =====================  ===================  ===================================
 
 The rows that cover the rules are overload_gain and overload_cm (a 300 mV
-electrode step, a 10 ms reset and 4 edges at 10 MHz), short_enter and
-short_leave (20 mV of differential electrode offset, 4 edges at 10 MHz, a
-12 ms pause and 512 edges at 10 MHz, both outputs within 30 mV of VCM),
-offset_gain, inject_rest, tm_reset and logic_bench.
+electrode step, a 10 ms reset and 4 edges at 32.768 kHz), short_enter and
+short_leave (150 mV on each electrode, CLK running at 32.768 kHz, both
+outputs within 30 mV of VCM from 0.1 ms after SETTLE clears), offset_gain,
+inject_rest (through the whole count), tm_reset and logic_bench.
 
 4. Figures
 ----------
@@ -153,7 +157,7 @@ summing nodes from the feedback nodes where each bench starts.
 5. Curves
 ---------
 
-The curves below are drawn by tools/curves.gp (``make datasheet``) from the
+The curves below are drawn by doc/curves.gp (``make datasheet``) from the
 data files that the benches wrote in the same run as section 4. The closed-loop
 gain of the whole macro at the three corners is shown first.
 
@@ -221,7 +225,7 @@ the decode, a break-before-make register and the SETTLE count. Its directed
 reset test (tests/rtl/tm_ctrl_tb.sv) and its self-checking bench
 (tests/rtl/tm_ctrl_check.sv: 20,000 random pin changes, resets and CLK stops
 with a fixed seed, checked against a reference model after every edge) run
-in Icarus (tools/logic_bench.sh). flow/run_flow.sh takes it through the
+in Icarus (benches/logic_bench.sh). flow/run_flow.sh takes it through the
 kit's stock OpenROAD flow with CLK at 10 MHz, the slow and fast corners and
 a 5% derate. The figures of the logic bench and of the flow in the run of
 section 4 are listed below.

@@ -567,6 +567,27 @@ Fix
    the switch at ss_cold; the three benches take the nodesets of
    reset_op.inc and reltol 1e-4. settle_mv is then 0.006 mV at ss_cold.
 
+29. The leakage bench's solve fell back at ss_cold
+-------------------------------------------------
+
+Seen
+   With the three-stage pseudo-resistor the leakage bench printed 0.208 pA
+   at ss_cold (limit 0.1 pA), 0.100 pA of it in the input device's gate.
+
+Cause
+   Newton, gmin stepping and source stepping failed with the midpoints held
+   by femtosiemens, and the transient fallback left gmin's 1 pS on the
+   0.1 V gate in the reading.
+
+Fix
+   The bench sets abstol 1e-17 and rshunt 1e16 (1e-16 S from every node to
+   ground, 1e-5 pA at 0.1 V, which only adds to the figure) and starts the
+   midpoints at the rest level; the solve converges at every corner and the
+   row reads 2.3e-4 pA worst. The device probes of bias_op.sp and
+   startup.sp went at the same time, since the extracted reference numbers
+   its devices afresh; startup.sp prints the start-up node's level (vst_mv)
+   in place of the injector's current.
+
 27. The input pair's VSD at the skewed corners
 ----------------------------------------------
 
