@@ -16,8 +16,10 @@ XMTA1  SA1    IB_CMFB VDD   VDD  sg13_lv_pmos w=6u   l=6u  ng=1
 XMTA2  SA2    IB_CMFB VDD   VDD  sg13_lv_pmos w=6u   l=6u  ng=1
 XMTB1  SB1    IB_CMFB VDD   VDD  sg13_lv_pmos w=6u   l=6u  ng=1
 XMTB2  SB2    IB_CMFB VDD   VDD  sg13_lv_pmos w=6u   l=6u  ng=1
-* 0.25 uA into the follower-sink diode
-XMPK   NK     IB_CMFB VDD   VDD  sg13_lv_pmos w=3u   l=6u  ng=1
+* 0.25 uA into the follower-sink diode. XMCB stacked on it biases the REF
+* copy's cascode, at XMSC's current density so that SC sits at NK.
+XMPK   VB     IB_CMFB VDD   VDD  sg13_lv_pmos w=3u   l=6u  ng=1
+XMCB   VB     VB     NK    VSS  sg13_lv_nmos w=1u   l=1u  ng=1
 XMKD   NK     NK     VSS   VSS  sg13_lv_nmos w=1u   l=4u  ng=1
 
 *------------------------------------------------------------------------------
@@ -42,10 +44,16 @@ XMKR   FSR    NK     VSS   VSS  sg13_lv_nmos w=1u   l=4u  ng=1
 * VCM devices feed REF, so the loop keeps its sign with both outputs near
 * VSS. DUM is a copy of the REF diode, so both devices of a pair sit at the
 * same drain voltage and the balance carries no CLM offset.
-XMA1   DUM    FSP    SA1   SA1  sg13_lv_pmos w=20u  l=1u  ng=2
-XMA2   REF    FSR    SA2   SA2  sg13_lv_pmos w=20u  l=1u  ng=2
-XMB1   DUM    FSN    SB1   SB1  sg13_lv_pmos w=20u  l=1u  ng=2
-XMB2   REF    FSR    SB2   SB2  sg13_lv_pmos w=20u  l=1u  ng=2
+* Each device is two 10/1 um fingers in n-wells of their own, drawn on the
+* diagonals of a common-centroid quad, so each is two instances.
+XMA1A  DUM    FSP    SA1   SA1  sg13_lv_pmos w=10u  l=1u  ng=1
+XMA1B  DUM    FSP    SA1   SA1  sg13_lv_pmos w=10u  l=1u  ng=1
+XMA2A  REF    FSR    SA2   SA2  sg13_lv_pmos w=10u  l=1u  ng=1
+XMA2B  REF    FSR    SA2   SA2  sg13_lv_pmos w=10u  l=1u  ng=1
+XMB1A  DUM    FSN    SB1   SB1  sg13_lv_pmos w=10u  l=1u  ng=1
+XMB1B  DUM    FSN    SB1   SB1  sg13_lv_pmos w=10u  l=1u  ng=1
+XMB2A  REF    FSR    SB2   SB2  sg13_lv_pmos w=10u  l=1u  ng=1
+XMB2B  REF    FSR    SB2   SB2  sg13_lv_pmos w=10u  l=1u  ng=1
 
 * degeneration: 0.5 uA through 400 kOhm gives a linear range near +-0.2 V,
 * traded against CM loop gain; the pairs are odd, so DM beyond it cancels
@@ -64,10 +72,39 @@ XMY1   DUM    DUM    SY    VSS  sg13_lv_nmos w=4u   l=4u  ng=1
 XMY2   SY     DUM    VSS   VSS  sg13_lv_nmos w=1u   l=4u  ng=1
 
 * VCMFB is a PMOS diode carrying the REF copy, so the OTA's control tail
-* (four times its width, with the same 8/6 um finger) rises with the output CM
-XMS1   VCMFB  REF    SS    VSS  sg13_lv_nmos w=4u   l=4u  ng=1
-XMS2   SS     REF    VSS   VSS  sg13_lv_nmos w=1u   l=4u  ng=1
+* (four times its width, with the same 8/6 um finger) rises with the output CM.
+* The copy is cascoded: uncascoded, its drain at VCMFB moved its ratio from
+* 1.4% at ss_cold to 3.9% at ff_hot. Its foot is 5% wider than REF's and
+* its head 4%, because the OTA's loads and fixed tail leave the control
+* tail 1.6 to 5.3% above four times the bias at balance.
+XMSC   VCMFB  VB     SC    VSS  sg13_lv_nmos w=4u   l=1u  ng=1
+XMS1   SC     REF    SS    VSS  sg13_lv_nmos w=4.16u l=4u ng=1
+XMS2   SS     REF    VSS   VSS  sg13_lv_nmos w=1.05u l=4u ng=1
 XMD    VCMFB  VCMFB  VDD   VDD  sg13_lv_pmos w=24u  l=6u  ng=3
+
+* Supply and corner trim of the balance. The OTA's control tail must carry
+* less of the loads' current where the fixed tail's VSD is large (high VDD,
+* fast, hot) and more where it is small. This 0.3/160 um stack, gated from
+* VCM, feeds VCMFB about 0.4% of the bias at ss_cold and 2% at ff_hot,
+* which XMD then does not carry. With it and the copy above, the output CM
+* rests 4.8, 1.7 and 5.3 mV from VCM at ss_cold, tt and ff_hot, against
+* 13.1, 2.3 and 13.8 mV before.
+XMI1   SI1    VCM    VDD   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
+XMI2   SI2    VCM    SI1   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
+XMI3   SI3    VCM    SI2   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
+XMI4   SI4    VCM    SI3   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
+XMI5   SI5    VCM    SI4   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
+XMI6   SI6    VCM    SI5   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
+XMI7   SI7    VCM    SI6   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
+XMI8   SI8    VCM    SI7   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
+XMI9   SI9    VCM    SI8   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
+XMI10  SI10   VCM    SI9   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
+XMI11  SI11   VCM    SI10  VDD  sg13_lv_pmos w=0.3u l=10u ng=1
+XMI12  SI12   VCM    SI11  VDD  sg13_lv_pmos w=0.3u l=10u ng=1
+XMI13  SI13   VCM    SI12  VDD  sg13_lv_pmos w=0.3u l=10u ng=1
+XMI14  SI14   VCM    SI13  VDD  sg13_lv_pmos w=0.3u l=10u ng=1
+XMI15  SI15   VCM    SI14  VDD  sg13_lv_pmos w=0.3u l=10u ng=1
+XMI16  VCMFB  VCM    SI15  VDD  sg13_lv_pmos w=0.3u l=10u ng=1
 
 *------------------------------------------------------------------------------
 * High-CM detector

@@ -71,7 +71,7 @@ proc ring_bridge {x1 x2 y} {
 
 set bottom_top 7.36
 set stack_y    [expr {$bottom_top + 0.8}]
-set order {OUTN VCM OUTP FSN FSR FSP REF DUM VPU VCMFB NK VDD SB2 SB1 SA2 SA1 IB_CMFB}
+set order {OUTN VCM OUTP FSN FSR FSP REF DUM VPU VCMFB NK SC VB VDD SB2 SB1 SA2 SA1 IB_CMFB}
 foreach net $order index [lsearch -all $order *] {
     set track_y($net) [snap [expr {$stack_y + 1.0 + 0.6 * $index}]]
     set track_x($net) {}
@@ -171,6 +171,13 @@ foreach name {XMKP XMKR XMKN XMKD} drain {FSP FSR FSN NK} {
     set sink_x [expr {$sink_x + [row_width 1 4]}]
 }
 
+# XMCB: 1/1 um diode on NK; strip 0 and the gate are VB, strip 1 is NK
+device XMCB sg13_lv_nmos $sink_x 0 w 1 l 1 nf 1 viagate 0
+bottom_strip VB $sink_x 1 0 2.18
+bottom_gate VB $sink_x 1 0 2.18
+bottom_strip NK $sink_x 1 1 2.18
+set sink_x [expr {$sink_x + [row_width 1 1]}]
+
 # self-cascodes: a 1/4 um foot under a 4/4 um head of the same gate. The
 # foot's strip 0 is VSS and its strip 1 meets the head's source above.
 set cascode_x [expr {$sink_x + 0.6}]
@@ -178,7 +185,6 @@ ring_bridge $sink_x $cascode_x 0
 foreach {head foot drain gate} {
     XMY1 XMY2 DUM   DUM
     XMR1 XMR2 REF   REF
-    XMS1 XMS2 VCMFB REF
     XMQ1 XMQ2 VPU   REF
 } {
     device $foot sg13_lv_nmos $cascode_x 0 w 1 l 4 nf 1 viagate 0
@@ -194,12 +200,41 @@ foreach {head foot drain gate} {
     set cascode_x [expr {$cascode_x + [row_width 1 4]}]
 }
 
+# XMS1 over XMS2 is wider than the REF diode, so its rings are taller and
+# it stands apart. Both heights are whole multiples of 10 nm: a cell whose
+# centre falls on the 5 nm half grid puts its ring contacts off those of
+# the cell it overlaps.
+set x [expr {$cascode_x + 0.6}]
+ring_bridge $cascode_x $x 0
+set foot_top 2.23
+set head_top [expr {$foot_top + 4.16 + 1.18}]
+device XMS2 sg13_lv_nmos $x 0 w 1.05 l 4 nf 1 viagate 0
+device XMS1 sg13_lv_nmos $x $foot_top w 4.16 l 4 nf 1 viagate 0
+ring_tie [strip $x 4 0] $x [expr {$foot_top / 2.0}]
+vwire metal2 [strip $x 4 1] 1.5 2.95 0.2
+set gate_x [finger $x 4 0]
+via via1 $gate_x [expr {$foot_top - 0.37}] h v
+via via1 $gate_x [expr {$foot_top + 0.37}] h v
+vwire metal2 $gate_x [expr {$foot_top - 0.37}] [expr {$foot_top + 0.37}] 0.2
+bottom_strip SC $x 4 0 $head_top
+bottom_gate REF $x 4 0 $head_top
+set x [expr {$x + [row_width 1 4]}]
+
+# XMSC: 4/1 um cascode, VCMFB on strip 0 and SC on strip 1, gate VB
+set next [expr {$x + 0.6}]
+ring_bridge $x $next 0
+set x $next
+device XMSC sg13_lv_nmos $x 0 w 4 l 1 nf 1 viagate 0
+bottom_strip VCMFB $x 1 0 5.18
+bottom_strip SC $x 1 1 5.18
+bottom_gate VB $x 1 0 5.18
+
 #------------------------------------------------------------------------------
 # PMOS row
 #------------------------------------------------------------------------------
 # The VDD devices stand in one n-well as four groups of equal-height cells:
-# XMD, XMH, XMPK, and XMPB with the four tails. The sense pairs follow,
-# each in a well of its own source, 3 um apart for NW.b1.
+# XMD, XMH, XMPK, and XMPB with the four tails. The sense quad follows,
+# every finger in a well of its own, 3 um apart for NW.b1.
 
 set pmos_x 1.2
 
@@ -233,7 +268,7 @@ ring_bridge $x $next $top_y
 set x $next
 device XMPK sg13_lv_pmos $x $top_y w 3 l 6 nf 1 viagate 0
 ring_tie [strip $x 6 1] [expr {$x + [row_width 1 6]}] [expr {$top_y + 2.09}]
-top_strip NK $x 6 0
+top_strip VB $x 6 0
 top_gate IB_CMFB $x 6 0
 set x [expr {$x + [row_width 1 6]}]
 
@@ -258,19 +293,168 @@ foreach name {XMTA1 XMTA2 XMTB1 XMTB2} drain {SA1 SA2 SB1 SB2} {
     set x [expr {$x + [row_width 1 6]}]
 }
 
-# sense pairs: 20/1 um as two 10 um fingers, sources on the outer strips
-set x [expr {$x + 3.0}]
-set yc [expr {$top_y + 5.59}]
-foreach name {XMA1 XMA2 XMB1 XMB2} source {SA1 SA2 SB1 SB2} drain {DUM REF DUM REF} \
-    gate {FSP FSR FSN FSR} {
-    device $name sg13_lv_pmos $x $top_y w 10 l 1 nf 2 viagate 0 conn_gates 1
-    ring_tie [strip $x 1 0] $x $yc
-    ring_tie [strip $x 1 2] [expr {$x + [row_width 2 1]}] $yc
-    top_strip $drain $x 1 1
-    top_gate $gate $x 1 0
-    top_ring $source [finger $x 1 1]
-    set x [expr {$x + [row_width 2 1] + 3.0}]
+#------------------------------------------------------------------------------
+# Sense quad
+#------------------------------------------------------------------------------
+# Each sense device is two 10/1 um fingers, each in an n-well on its own
+# source, placed on the diagonals of two rows so that all four devices share
+# one centroid:
+#
+#   upper   dummy  XMA1A  XMA2A  XMB2A  XMB1A  dummy
+#   lower   dummy  XMB1B  XMB2B  XMA2B  XMA1B  dummy
+#
+# A dummy well on VDD ends every row. The quad stands clear of the
+# resistors, so its upper row fits beside them. The upper row's terminals
+# come down onto local Metal3 tracks between the rows, and each local track
+# drops to its channel track through a gap of the lower row.
+
+# 3 um right of the two resistors, each 49 bends of 0.98 um plus its heads
+set quad_x      [expr {2 * (49 * 0.98 + 1.62) + 3.0}]
+set quad_pitch  [expr {[row_width 1 1] + 3.0}]
+set quad_height 11.18
+set local_order {VDD SA1 SA2 SB1 SB2 DUM REF FSP FSR FSN}
+foreach net $local_order index [lsearch -all $local_order *] {
+    set local_y($net) [snap [expr {$top_y + $quad_height + 0.9 + 0.6 * $index}]]
+    set local_x($net) {}
 }
+set upper_y [snap [expr {$top_y + $quad_height + 0.9 + 0.6 * [llength $local_order]}]]
+
+# Metal2 down onto a local track
+proc local_stub {net x y} {
+    set target $::local_y($net)
+    vwire metal2 $x $y $target 0.2
+    via via2 $x $target v h
+    lappend ::local_x($net) $x
+}
+
+# one finger: strip 0 is the source and holds the ring, strip 1 the drain
+proc sense_finger {name x y} {
+    device $name sg13_lv_pmos $x $y w 10 l 1 nf 1 viagate 0
+    ring_tie [strip $x 1 0] $x [expr {$y + 5.59}]
+}
+
+# a dummy: both strips and the gate on its own ring, which is VDD
+proc sense_dummy {name x y} {
+    device $name sg13_lv_pmos $x $y w 10 l 1 nf 1 viagate 0
+    ring_tie [strip $x 1 0] $x [expr {$y + 5.59}]
+    ring_tie [strip $x 1 1] [expr {$x + [row_width 1 1]}] [expr {$y + 5.59}]
+    set gate_x [finger $x 1 0]
+    rect metal1 [expr {$gate_x - 0.1}] $y [expr {$gate_x + 0.1}] [expr {$y + 0.37}]
+    via via1 $gate_x $y h v
+}
+
+set lower {
+    XMDL0 - - -
+    XMB1B SB1 DUM FSN
+    XMB2B SB2 REF FSR
+    XMA2B SA2 REF FSR
+    XMA1B SA1 DUM FSP
+    XMDL5 - - -
+}
+set upper {
+    XMDU0 - - -
+    XMA1A SA1 DUM FSP
+    XMA2A SA2 REF FSR
+    XMB2A SB2 REF FSR
+    XMB1A SB1 DUM FSN
+    XMDU5 - - -
+}
+
+set x $quad_x
+foreach {name source drain gate} $lower {
+    if {$source eq "-"} {
+        sense_dummy $name $x $top_y
+        column VDD [finger $x 1 0] $top_y
+    } else {
+        sense_finger $name $x $top_y
+        top_strip $source $x 1 0
+        top_strip $drain $x 1 1
+        top_gate $gate $x 1 0
+    }
+    set x [expr {$x + $quad_pitch}]
+}
+
+set x $quad_x
+foreach {name source drain gate} $upper {
+    if {$source eq "-"} {
+        sense_dummy $name $x $upper_y
+        local_stub VDD [finger $x 1 0] $upper_y
+    } else {
+        sense_finger $name $x $upper_y
+        local_stub $source [strip $x 1 0] [expr {$upper_y + 0.72}]
+        local_stub $drain [strip $x 1 1] [expr {$upper_y + 0.72}]
+        set gate_x [finger $x 1 0]
+        via via1 $gate_x [expr {$upper_y + 0.37}] h v
+        local_stub $gate $gate_x [expr {$upper_y + 0.37}]
+    }
+    set x [expr {$x + $quad_pitch}]
+}
+
+# two drops in each gap of the lower row, clear of the strips' Metal2
+foreach net $local_order index [lsearch -all $local_order *] {
+    set gap [expr {$index / 2}]
+    set x [expr {$quad_x + $gap * $quad_pitch + ($index % 2 ? 4.8 : 3.0)}]
+    via via2 $x $local_y($net) v h
+    lappend local_x($net) $x
+    column $net $x $local_y($net)
+}
+
+foreach net $local_order {
+    set xs [lsort -real $local_x($net)]
+    hwire metal3 [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}] $local_y($net) 0.3
+}
+
+#------------------------------------------------------------------------------
+# Trim stack
+#------------------------------------------------------------------------------
+# XMI1 to XMI16 are two rows of eight 0.3/10 um fingers in series, laid
+# over XMD and XMH under the resistors. Row A runs from VDD on strip 0 to
+# strip 8, where row B takes over and runs back to VCMFB on its strip 0,
+# which lies over XMD's VCMFB strip 1. The rings overlap the n-wells of XMD
+# and XMH, and a Metal1 bridge ties them to XMD's ring. The strips carry no
+# generator vias, whose Metal2 would fall below the minimum area, so each
+# gets a Metal1 patch.
+
+set trim_x [expr {[strip $pmos_x 6 1] - 0.51}]
+set trim_y [expr {$top_y + 9.18 + 0.7}]
+set row_b  [expr {$trim_y + 1.48}]
+device XMIA sg13_lv_pmos $trim_x $trim_y w 0.3 l 10 nf 8 viagate 0 conn_gates 1 viasrc 0 viadrn 0
+device XMIB sg13_lv_pmos $trim_x $row_b w 0.3 l 10 nf 8 viagate 0 conn_gates 1 viasrc 0 viadrn 0
+
+foreach y [list $trim_y $row_b] {
+    set yc [expr {$y + 0.74}]
+    for {set k 1} {$k < 8} {incr k} {
+        set x [strip $trim_x 10 $k]
+        rect metal1 [expr {$x - 0.3}] [expr {$yc - 0.105}] [expr {$x + 0.3}] [expr {$yc + 0.105}]
+    }
+    set x [strip $trim_x 10 8]
+    rect metal1 [expr {$x - 0.3}] [expr {$yc - 0.105}] [expr {$x + 0.15}] [expr {$yc + 0.105}]
+    via via1 $x $yc h v
+}
+set x [strip $trim_x 10 8]
+vwire metal2 $x [expr {$trim_y + 0.74}] [expr {$row_b + 0.74}] 0.2
+
+# VDD: strip 0 of row A to the ring, the ring to XMD's
+set x [strip $trim_x 10 0]
+rect metal1 $trim_x [expr {$trim_y + 0.635}] $x [expr {$trim_y + 0.845}]
+rect metal1 9.8 [expr {$top_y + 9.18}] 10.2 $trim_y
+
+# VCMFB: strip 0 of row B down onto XMD's strip 1
+set yc [expr {$row_b + 0.74}]
+rect metal1 [expr {$x - 0.15}] [expr {$yc - 0.105}] [expr {$x + 0.3}] [expr {$yc + 0.105}]
+via via1 $x $yc h v
+vwire metal2 $x $yc [expr {$top_y + 8.3}] 0.2
+
+# VCM: the gates of both rows, then Metal4 down to the track
+set gate_x [finger $trim_x 10 0]
+foreach y [list [expr {$trim_y + 0.37}] [expr {$trim_y + 1.11}] [expr {$row_b + 0.37}]] {
+    via via1 $gate_x $y h v
+}
+vwire metal2 $gate_x [expr {$trim_y + 0.37}] [expr {$row_b + 0.37}] 0.2
+stack $gate_x [expr {$trim_y + 0.37}] 1 3
+vwire metal4 $gate_x [expr {$trim_y + 0.37}] $track_y(VCM) 0.2
+via via3 $gate_x $track_y(VCM) h v
+reach VCM $gate_x
 
 #------------------------------------------------------------------------------
 # Degeneration resistors
