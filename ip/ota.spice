@@ -71,12 +71,14 @@ XMU2   D2     VPU    VDD   VDD  sg13_lv_pmos w=2u   l=1u  ng=1
 *------------------------------------------------------------------------------
 * D1 drives OUTN and D2 drives OUTP, so XP is the inverting input of OUTP
 * self-cascodes: the wide top device stays saturated over the narrow bottom
-* one, which lifts the output resistance and sets D1 near 0.55 V, clear of
-* the load stacks' saturation voltage
-XM6A   OUTN   D1     S6    VSS  sg13_lv_nmos w=8u   l=4u  ng=1
-XM6B   S6     D1     VSS   VSS  sg13_lv_nmos w=2u   l=4u  ng=1
-XM7A   OUTP   D2     S7    VSS  sg13_lv_nmos w=8u   l=4u  ng=1
-XM7B   S7     D2     VSS   VSS  sg13_lv_nmos w=2u   l=4u  ng=1
+* one, which lifts the output resistance. 2 um long, so D1 sits near 0.45 V:
+* at 4 um a slow NMOS held D1 so high against a fast PMOS pair's low tail
+* (sf, 70 C) that the pair kept 124 mV of VSD and the OTA 69 dB. Shorter
+* still starved the load stacks at ff_hot and moved the output CM.
+XM6A   OUTN   D1     S6    VSS  sg13_lv_nmos w=8u   l=2u  ng=1
+XM6B   S6     D1     VSS   VSS  sg13_lv_nmos w=2u   l=2u  ng=1
+XM7A   OUTP   D2     S7    VSS  sg13_lv_nmos w=8u   l=2u  ng=1
+XM7B   S7     D2     VSS   VSS  sg13_lv_nmos w=2u   l=2u  ng=1
 * 4 uA sources
 XM8    OUTN   IB_OTA VDD   VDD  sg13_lv_pmos w=96u  l=6u  ng=12
 XM9    OUTP   IB_OTA VDD   VDD  sg13_lv_pmos w=96u  l=6u  ng=12

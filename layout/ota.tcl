@@ -450,10 +450,10 @@ set small {
     XMK2 sg13_lv_nmos 1 4 1 119.5
     XMS1 sg13_lv_nmos 1 8 2 125.9
     XMS2 sg13_lv_nmos 1 8 2 144.7
-    XM6A sg13_lv_nmos 8 4 1 163.5
-    XM6B sg13_lv_nmos 2 4 1 169.9
-    XM7A sg13_lv_nmos 8 4 1 176.3
-    XM7B sg13_lv_nmos 2 4 1 182.7
+    XM6A sg13_lv_nmos 8 2 1 163.5
+    XM6B sg13_lv_nmos 2 2 1 169.9
+    XM7A sg13_lv_nmos 8 2 1 176.3
+    XM7B sg13_lv_nmos 2 2 1 182.7
 }
 foreach {name type w l nf x} $small {
     device $name $type $x $small_y w $w l $l nf $nf guard 1 viagate 0 conn_gates [expr {$nf > 1}]
