@@ -4,8 +4,9 @@ Design review
 The project's review table. Part A holds the nine faults that a review of the
 plan found before the first netlist; the architecture already carried their
 fixes. Part B holds the cases of a second reading of the plan, each checked
-here by the shortest run that shows it, and part C the cases of a review of
-the first cut. "Covered by" names the row and bench; the figures are from
+here by the shortest run that shows it, part C the cases of a review of the
+first cut, and part D those of a review of the signed macro run outside its
+corners. "Covered by" names the row and bench; the figures are from
 ``signoff run signoff/timbre.toml`` (``make test``) of 2026-12-25, with the
 OTA and the CMFB extracted and the other blocks on their schematics, worst
 over tt, ss_cold and ff_hot unless stated.
@@ -197,3 +198,99 @@ named.
        failure 15.
      - row offset_gain: tran with +300 mV and -300 mV settled before RST_N
        rises, at every corner.
+
+D. Cases of the review of the signed macro
+------------------------------------------
+
+A reader with no part in the design read the netlists, the logic, the model
+fit and the layout scripts of the signed macro, and independent runs went
+past its three corners: the kit's skewed MOS corners, other mismatch seeds,
+ECG records through the transistors and the model, and electrode offsets in
+the test modes. Each case is listed with its fix and the row or run that
+covers it; the figures are from the runs named in doc/datasheet.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 15
+     - At sf, 1.32 V, 70 C with fast passives the pair keeps 124 mV of VSD
+       and the OTA 69.3 dB; at sf, 1.08 V, 70 C with fast resistors and slow
+       capacitors the transient gain falls to 39.24 dB and the injection
+       error to -0.387 dB. The tail follows a fast PMOS down while D1
+       follows a slow NMOS up.
+     - high
+     - The second stage's self-cascodes are 2 um long in place of 4 um, so
+       D1 sits lower at every corner (failure 27 has the attempts at 0.5, 1
+       and 2 um; 2 um was kept once the CMFB's offset had been lowered).
+     - row pair_vsd (at least 150 mV, 5 UT at 70 C) at every corner; the
+       crossings study with sf and fs at every pairing of supply and
+       temperature end, passives at either end and the mixed case
+       (doc/crossings.rst).
+   * - 16
+     - SETTLE lasts 512 CLK edges, so its length follows the CLK rate, and
+       leaving short mode with 150 mV on each electrode left 85.8 mV of
+       output CM error at tt.
+     - high
+     - CLK is a free-running 32.768 kHz clock and SETTLE clears on edge
+       1028 (31.4 ms); the datasheet's rules follow the count.
+     - rows short_enter and short_leave with 150 mV on each electrode and
+       CLK running, every corner; overload_gain and overload_cm with 4 edges
+       at 32.768 kHz; inject through the whole count; tm_reset and
+       logic_bench at 1028 edges.
+   * - 17
+     - model_gain compared the model with the AC bench that it was fitted
+       to, so it could not fail.
+     - medium
+     - The model's parameters come from block benches of the corner:
+       Cin/Cfb, Ctest/Cfb and the summing nodes' other capacitance from
+       capnet_ratio, A0, the gain-bandwidth product and the second pole from
+       ota_ol, the high-pass corner and rest resistance from prcorner, the
+       pair's capacitance from pair_op, and the noise from ota_noise (the
+       OTA with a noiseless network, the capacitive scaling included).
+       The model's midband gain is compared with the macro's ac bench.
+     - row model_gain; fault tmsw_settle_inverted (the SETTLE buffer's
+       second inverter fed from EN4, in netlist and layout), which no block
+       bench of the model sees and model_gain catches.
+   * - 18
+     - cm_rest was 13.8 mV of 15 with no mismatch, the DDA's sense devices
+       were drawn in a line without dummies, and no mismatch run printed it.
+     - medium
+     - The sense devices are a common-centroid quad with dummies; the REF
+       copy is cascoded and widened and a VCM-gated trim stack balances the
+       OTA's copy errors over supply and corner.
+     - rows cm_rest at every corner and cm_rest_mc over the 30 samples of
+       the cmrr bench; the 300 samples of ``make mismatch`` print it too.
+   * - 19
+     - The high-pass corner is 0.93 Hz at ff_hot, and the ambulatory ECG
+       standard's impulse test (3 mV for 100 ms) leaves 0.304 mV of
+       baseline displacement at ff, 37 C, because a single diode
+       pseudo-resistor conducts far more at 0.15 V than at rest.
+     - high
+     - Each pseudo-resistor is three stages of anti-parallel thick-oxide
+       PMOS diodes with their wells on the feedback node, and the settle
+       switch is 4.5 um long (failures 22 to 25).
+     - row hp (at most 0.5 Hz) at every corner; rows impulse_displacement
+       and impulse_slope of signoff/timbre_37c.toml at tt, ss, ff, sf and
+       fs at 37 C; every op_* row.
+   * - minor
+     - startup.sp loaded the outputs with other diodes than the macro's;
+       loop.sp copied the top's wiring; the leakage bench biased the gate at
+       0.2 V; an ideal OR gate drove EN4 at the operating point; settle_op's
+       abstol is 100 pA on femtoampere nodes.
+     - low
+     - startup.sp loads each output with the device that takes it in the
+       macro; loop.sp includes benches/inc/afe_loop.inc, typed out from
+       ip/timbre_afe.spice by benches/loop_wiring.tcl and checked by
+       ``make netlists``; the leakage bench holds 0.1 V, where ac.xp_rest_mv
+       puts the summing nodes; EN4 leaves the co-simulation inverted through
+       an inverting bridge (failure 26). settle_op's abstol stays 100 pA:
+       1e-15 failed to converge at tt and ss_cold (failure 25), so the item
+       stays in signoff/pending.
+     - rows startup, function, op_*; ``make netlists`` in CI.
+

@@ -546,6 +546,35 @@ Fix
    it maps a low to VDD. The operating point is then the reset state, as
    RST_N low sets it, with no element added between the logic and tmsw.
 
+27. The input pair's VSD at the skewed corners
+----------------------------------------------
+
+Seen
+   At sf, 1.32 V, 70 C with fast passives the pair keeps 124 mV of VSD
+   (row pair_vsd, limit 150 mV) and the OTA 69.2 dB of open-loop gain
+   (``signoff sim studies/timbre_crossings.toml ac ota_ol --corner
+   sf_hi_hot_bcs``).
+
+Cause
+   The tail sits a fast PMOS VSG above the summing node, which sits a slow
+   NMOS follower VGS below the output, while D1 sits at the slow NMOS VGS of
+   the second stage.
+
+Attempts
+   The second stage's self-cascodes (8/4 over 2/4 um) were shortened to
+   lower D1, on the schematic of every block: at L = 0.5, 1 and 2 um the
+   pair's VSD at sf_hi_hot_bcs became 255, 240 and 197 mV and the open-loop
+   gain 86.1, 85.4 and 84.4 dB, but cm_rest at ff_hot rose from 13.8 mV to
+   27.3, 25.2 and 20.5 mV (limit 15), because the lower D1 changes the load
+   stacks' drain voltage and with it the copy errors that the CM loop must
+   take up.
+
+Fix
+   Once the CMFB's own offset had been lowered (failure 30), the 2 um
+   self-cascodes were kept: on the same schematic run the pair's VSD is
+   198 mV at sf_hi_hot_bcs and 199 mV at sf_lo_hot_rbcs_cwcs, the OTA 84.5
+   and 83.9 dB, and cm_rest 12.2 mV at ff_hot.
+
 28. The settle-state benches lost their operating point at ss_cold
 ------------------------------------------------------------------
 
@@ -588,28 +617,32 @@ Fix
    its devices afresh; startup.sp prints the start-up node's level (vst_mv)
    in place of the injector's current.
 
-27. The input pair's VSD at the skewed corners
-----------------------------------------------
+30. The output CM sat 13 to 14 mV off VCM at ss_cold and ff_hot
+---------------------------------------------------------------
 
 Seen
-   At sf, 1.32 V, 70 C with fast passives the pair keeps 124 mV of VSD
-   (row pair_vsd, limit 150 mV) and the OTA 69.2 dB of open-loop gain
-   (``signoff sim studies/timbre_crossings.toml ac ota_ol --corner
-   sf_hi_hot_bcs``).
+   cm_rest was 13.1 mV at ss_cold and 13.8 mV at ff_hot with no mismatch at
+   all, against 15 mV.
 
 Cause
-   The tail sits a fast PMOS VSG above the summing node, which sits a slow
-   NMOS follower VGS below the output, while D1 sits at the slow NMOS VGS of
-   the second stage.
+   The OTA's fixed tail and load copies err with VDD, process and
+   temperature (the tail's VSD runs from 0.28 to 0.69 V against its
+   diode's 0.33 to 0.44 V), and the control tail, a third of the loads'
+   current, must take up three times each error. The CMFB's uncascoded REF
+   copy, its drain on VCMFB, drifted the other way, from 1.4% at ss_cold to
+   3.9% at ff_hot.
 
-Attempts
-   The second stage's self-cascodes (8/4 over 2/4 um) were shortened to
-   lower D1, on the schematic of every block: at L = 0.5, 1 and 2 um the
-   pair's VSD at sf_hi_hot_bcs became 255, 240 and 197 mV and the open-loop
-   gain 86.1, 85.4 and 84.4 dB, but cm_rest at ff_hot rose from 13.8 mV to
-   27.3, 25.2 and 20.5 mV (limit 15), because the lower D1 leaves the load
-   stacks less drain voltage and the CM loop less gain. None was kept; the
-   fault stays open in signoff/pending.
+Fix
+   The REF copy is cascoded from a bias stacked on the follower-sink diode
+   and is 4 to 5% wider than REF, and a 0.3/160 um PMOS stack gated from VCM
+   feeds VCMFB 0.4% of the bias at ss_cold and 2% at ff_hot. A first trim
+   on the uncascoded copy, fitted at the three corners alone, gave 2 mV
+   there but 24 mV at sf, 1.32 V, 0 C; the copy was cascoded first and the
+   trim sized over 16 corners. cm_rest is then 4.8, 1.7 and 5.3 mV at
+   ss_cold, tt and ff_hot with the 4 um second stage. A REF copy ratio set
+   by shortening both devices to 3.83 um moved it by only 1 to 2%, so the
+   ratio is set by width, in steps that keep each cell's height on the
+   10 nm grid (a 1.045 um device put its ring's contacts off grid).
 
 Layout
 ------
