@@ -183,39 +183,31 @@ model/timbre_channel.va holds the midband gain, the high-pass corner and
 two low-pass poles, each a ddt section, and three input-referred noise
 terms: white, 1/f and a white source on the high-pass section that
 follows the pseudo-resistors' noise below f_hp (doc/failures.rst, failure
-20). The model bench (tools/model_bench.tcl) runs the ac and noise benches
-on the transistors at each corner, fits the parameters (tools/model_fit.tcl)
-and runs the compiled model in .ac and .noise. The table gives, from the
-run of section 4, the model's midband gain beside the transistors', the
-corners and poles, each noise term as its input-referred density (at 1 Hz
-for the 1/f and 1/f^2 terms), and the noise from 0.5 Hz to 1 kHz of the
-model's .noise beside the transistors' noise bench.
+20). The model bench (model/model_bench.tcl) takes every parameter from a
+block bench of the same corner (model/model_fit.tcl, from_blocks):
 
-=================================  ==========  ==========  ==========
-figure                             tt          ss_cold     ff_hot
-=================================  ==========  ==========  ==========
-midband gain, model (dB)           39.876      39.891      39.833
-midband gain, transistors (dB)     39.880      39.898      39.832
-f_hp (Hz)                          0.00976     0.000964    0.933
-f_lp1 (kHz)                        36.1        30.7        42.3
-f_lp2 (MHz)                        9.05        299 (1)     4.44
-white (nV/rtHz)                    18.3        18.3        20.7
-1/f at 1 Hz (nV/rtHz)              670         648         692
-1/f^2 at 1 Hz (nV/rtHz)            449         407         1801
-noise, model (uVrms)               2.036       1.962       2.729
-noise, transistors (uVrms)         2.045       1.971       2.730
-=================================  ==========  ==========  ==========
+- the gain, Cin/Cfb less the loop-gain error, from capnet_ratio (Cin/Cfb,
+  Ctest/Cfb and the summing node's other capacitance), pair_op (the input
+  device's gate capacitance) and ota_ol (A0);
+- the first pole, the OTA's gain-bandwidth product (ota_ol) over the noise
+  gain, and the second pole, the OTA's own (ota_ol);
+- the high-pass corner and the pseudo-resistor's rest resistance from
+  prcorner;
+- the white and 1/f terms from ota_noise, the OTA and its bias closed by a
+  noiseless network of the drawn values with the summing node's measured
+  capacitance, so that the capacitive scaling is in the fit, and the
+  pseudo-resistors' noise as 8kTR over the square of Cin/Cfb.
 
-(1) At ss_cold the transfer fitted within 40 dB of its peak does not place
-the second pole, and the fit holds it at 100 times the last frequency
-used (lp2_bounded = 1 in the bench's output). The model inverts, as the
-macro does: OUTP - OUTN is -100 times INP - INN in the midband.
+It then runs the compiled model in .ac and .noise and compares its midband
+gain with the macro's own ac bench (row model_gain) and its noise with the
+macro's noise bench (row model_noise_err). The figures of the run named in
+section 4 are in doc/figures.rst (rows model_gain, model_midband,
+model_noise, model_noise_err); the model inverts, as the macro does.
 
 ``make records`` runs ECG-like records of 1.2 s and 60 s on the model at
-each corner; doc/records.rst holds every window's gain and baseline. At
-ff_hot, where f_hp is near 0.9 Hz, the one-minute record with baseline
-wander misses the transient limit in every window, because the model takes
-the wander out of the output while the fit still counts it as input.
+each corner; doc/records.rst holds every window's gain and baseline from
+its last run, which used the parameters of the earlier fit to the macro's
+own ac and noise benches.
 
 7. Logic
 --------
@@ -252,19 +244,18 @@ constraints give each (flow/tm_ctrl/constraint.sdc).
 -------
 
 The area of each part is listed below. The drawn cells' figures are
-signoff's from ``signoff run signoff/ota.toml`` and ``signoff run
-signoff/cmfb.toml``, the capacitor network's is the sum of its MIM plates
-and the logic's is the routed die of flow/run_flow.sh.
+signoff's from ``signoff run signoff/NAME.toml`` of each cell, and the
+logic's is the routed die of flow/run_flow.sh.
 
 =========  ==============  ===============================================
 cell       area            source
 =========  ==============  ===============================================
+capnet     111,640 um2     drawn, 318.8 by 350.2 um, 272 MIM units
 ota        31,883 um2      drawn, 252.8 by 126.6 um
-cmfb       5,944 um2       drawn
-capnet     55,660 um2      MIM plates only: 210 units of 16.28 um square
+cmfb       6,969 um2       drawn, 132.3 by 52.7 um
+bias       5,326 um2       drawn, 71.3 by 74.7 um
+tmsw       2,883 um2       drawn, 85 by 34 um
 tm_ctrl    10,205 um2      routed die; 2,123 um2 of cells
-bias       not given       schematic, not drawn
-tmsw       not given       schematic, not drawn
 =========  ==============  ===============================================
 
 The logic's die carries the platform's 17.5 um margin for a power ring on
@@ -274,12 +265,23 @@ each side; placed inside the macro, its cells need about a fifth of it.
 ---------
 
 The drawn cells are shown below, made by ``make pictures`` (layout/png.py)
-from the GDS that the layout scripts build.
+from the GDS that the layout scripts build: the capacitor network, the OTA,
+the CMFB, the reference and the test switches. The capacitor network's
+TopMetal2 input lines are not among the layers drawn.
+
+.. image:: capnet.png
+   :width: 80%
 
 .. image:: ota.png
    :width: 100%
 
 .. image:: cmfb.png
+   :width: 60%
+
+.. image:: bias.png
+   :width: 40%
+
+.. image:: tmsw.png
    :width: 60%
 
 10. Crossings, mismatch and records

@@ -51,7 +51,7 @@ foreach bench $benches {
         if {[regexp "^$bench (\\S+)(?: \[^:\]*)?: (.*)$" $line -> corner rest]} {
             lappend figures [list $bench $corner $rest]
             lappend seen $corner
-        } elseif {[regexp {^row (\S+), (met|missed)[^:]*: (.*)$} $line -> row state rest]} {
+        } elseif {[regexp {^row (\S+), (met|missed|not measured)[^:]*: (.*)$} $line -> row state rest]} {
             lappend verdicts [list $bench $row $state $rest]
         }
     }
@@ -96,15 +96,25 @@ puts $file ""
 puts $file "The corners cross the specification's ranges beyond the three of CI."
 puts $file ""
 set rows {}
-foreach {name text} {
-    ss_lo_cold "slow MOS, 1.08 V, 0 C, typical passives"
-    ss_hi_cold "slow MOS, 1.32 V, 0 C, typical passives"
-    ss_lo_hot  "slow MOS, 1.08 V, 70 C, typical passives"
-    ff_lo_hot  "fast MOS, 1.08 V, 70 C, typical passives"
-    ff_hi_cold "fast MOS, 1.32 V, 0 C, typical passives"
-    ss_bcs     "slow MOS, 1.08 V, 0 C, fast passives (bcs)"
-    ff_wcs     "fast MOS, 1.32 V, 70 C, slow passives (wcs)"
-} {
+array set process_text {ss "slow MOS" ff "fast MOS" sf "slow NMOS, fast PMOS" fs "fast NMOS, slow PMOS"}
+array set supply_text {lo "1.08 V" hi "1.32 V"}
+array set heat_text {cold "0 C" hot "70 C"}
+array set passives_text {bcs "fast passives (bcs)" wcs "slow passives (wcs)"
+                         rbcs_cwcs "fast resistors, slow capacitors"}
+foreach name $corners {
+    switch -regexp -matchvar parts -- $name {
+        {^(ss|ff)_(lo|hi)_(cold|hot)$} {
+            lassign $parts - p v t
+            set text "$process_text($p), $supply_text($v), $heat_text($t), typical passives"
+        }
+        {^(sf|fs)_(lo|hi)_(cold|hot)_(.+)$} {
+            lassign $parts - p v t r
+            set text "$process_text($p), $supply_text($v), $heat_text($t), $passives_text($r)"
+        }
+        {^ss_bcs$} { set text "slow MOS, 1.08 V, 0 C, fast passives (bcs)" }
+        {^ff_wcs$} { set text "fast MOS, 1.32 V, 70 C, slow passives (wcs)" }
+        default    { error "no conditions for the corner $name" }
+    }
     lappend rows [list $name $text]
 }
 rst_table $file {corner conditions} $rows
@@ -112,8 +122,9 @@ rst_table $file {corner conditions} $rows
 puts $file "Rows"
 puts $file "----"
 puts $file ""
-puts $file "Each row of the configuration that the benches feed, over the seven"
-puts $file "corners, as signoff printed it. Rows that the specification or the project"
+puts $file "Each row of the configuration that the benches feed, over the"
+puts $file "[llength $corners] corners, as signoff printed it; a row not measured at a corner"
+puts $file "counts as missed. Rows that the specification or the project"
 puts $file "holds at typical alone ([join $typical_only {, }]) are printed but not"
 puts $file "judged here."
 puts $file ""
@@ -123,7 +134,7 @@ foreach verdict $verdicts {
     lassign $verdict bench row state rest
     if {$row in $typical_only} {
         set state "not judged (typical alone)"
-    } elseif {$state eq "missed"} {
+    } elseif {$state in {missed "not measured"}} {
         incr misses
     }
     lappend rows [list $row $bench $state $rest]
