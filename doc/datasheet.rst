@@ -205,9 +205,13 @@ section 4 are in doc/figures.rst (rows model_gain, model_midband,
 model_noise, model_noise_err); the model inverts, as the macro does.
 
 ``make records`` runs ECG-like records of 1.2 s and 60 s on the model at
-each corner; doc/records.rst holds every window's gain and baseline from
-its last run, which used the parameters of the earlier fit to the macro's
-own ac and noise benches.
+each corner, with the parameters from the block benches; doc/records.rst
+holds every window's gain and baseline. Every window passes at tt and
+ss_cold and with the record's baseline wander left out at ff_hot. With the
+wander in, the one-minute record misses at ff_hot in every window (38.17 to
+39.31 dB), because the model's f_hp there is prcorner's 0.63 Hz, which
+takes the 0.3 Hz wander out of the output while the fit still counts it as
+input; the macro's own corner is 0.34 Hz there (row hp).
 
 7. Logic
 --------

@@ -294,8 +294,8 @@ The transient runs carry no noise, since the model's noise sources act in
 -------------
 
 At each corner the model bench (``signoff sim signoff/timbre.toml model
---corner CORNER -j 1 --out build/records/fit_CORNER``) fits the model to the
-transistors' ac and noise benches.
+--corner CORNER -j 1 --out build/records/fit_CORNER``) takes the model's
+parameters from the block benches of the corner.
 The parameters that it wrote to model.params are listed below, each noise
 term as its input-referred density, at 1 Hz for the 1/f and 1/f^2 terms.
 
