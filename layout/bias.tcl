@@ -2,37 +2,9 @@
 # bias.tcl  layout of the beta-multiplier reference from the kit's generators
 #------------------------------------------------------------------------------
 
-#------------------------------------------------------------------------------
-# Output folder
-#------------------------------------------------------------------------------
-# LAYOUT_DIR overrides the default build/layout of the project that holds
-# this script. The subcells are kept in a folder of their own, because the
-# OTA's script clears the generated cells beside its own output.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
-if {[info exists env(LAYOUT_DIR)] && $env(LAYOUT_DIR) ne ""} {
-    set out [file normalize $env(LAYOUT_DIR)]
-} else {
-    set out [file join $root build layout]
-}
-set cells [file join $out bias_cells]
-file mkdir $cells
-cd $cells
-crashbackups stop
-drc off
-foreach stale [glob -nocomplain -directory $cells *.mag] {
-    file delete $stale
-}
-load bias -silent
-cellname delete (UNNAMED)
-
-#------------------------------------------------------------------------------
-# Drawing helpers
-#------------------------------------------------------------------------------
 source [file join $root layout draw.tcl]
-
-set cuts {}
-set ports {}
+open_cell bias
 
 # The generator places the corner of its fixed box (the guard ring's centre
 # line) at the box. Strips lie 0.51 um inside the ring and l + 0.38 um
@@ -433,45 +405,5 @@ paint_ports
 #------------------------------------------------------------------------------
 # Output
 #------------------------------------------------------------------------------
-# Two repairs of the resistor cell are made in the GDS. At the far head,
-# SalBlock (28/0) of the cell grows into the gap that the poly patch closes
-# and ends on the contact (Sal.e, Rppd.c), so it is cut back to the body's
-# lower edge as at the near head. Magic writes rppd without EXTBlock
-# (111/0), without which no extraction sees a resistor, so the resistor's
-# poly (5/0 at the heads, 128/0 over the body) grown by 0.18 um (Rppd.d) is
-# added, with the gaps between the fingers filled (EXTB.b).
-
-select top cell
-save bias
-writeall force
-set gds [file join $out bias.gds]
-gds write $gds
-
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-set repair {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-poly, body = layout.layer(5, 0), layout.layer(128, 0)
-salblock, block = layout.layer(28, 0), layout.layer(111, 0)
-grow, close = round(0.18 / layout.dbu), round(0.3 / layout.dbu)
-for cell in layout.each_cell():
-    if not cell.name.startswith("rppd"):
-        continue
-    outline = (db.Region(cell.shapes(poly)) + db.Region(cell.shapes(body))).merged()
-    cell.shapes(block).insert(outline.sized(grow).sized(close).sized(-close))
-    lower = db.Region(cell.shapes(body)).bbox().bottom
-    kept = db.Region(cell.shapes(salblock))
-    kept &= db.Region(db.Box(kept.bbox().left, lower, kept.bbox().right, kept.bbox().top))
-    cell.shapes(salblock).clear()
-    cell.shapes(salblock).insert(kept)
-layout.write(sys.argv[1])
-}
-if {[catch {exec $python -c $repair $gds} problem]} {
-    puts stderr "the resistor of $gds was not repaired: $problem"
-    file delete $gds
-    exit 1
-}
-puts "wrote $gds"
+write_cell bias 0.3
 quit -noprompt

@@ -2,36 +2,9 @@
 # capnet.tcl  layout of the capacitor network from the kit's generators
 #------------------------------------------------------------------------------
 
-#------------------------------------------------------------------------------
-# Output folder
-#------------------------------------------------------------------------------
-# LAYOUT_DIR overrides the default build/layout of the project that holds
-# this script, so that a copy of the project rebuilds its own.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
-if {[info exists env(LAYOUT_DIR)] && $env(LAYOUT_DIR) ne ""} {
-    set out [file normalize $env(LAYOUT_DIR)]
-} else {
-    set out [file join $root build layout]
-}
-set cells [file join $out capnet_cells]
-file mkdir $cells
-cd $cells
-crashbackups stop
-drc off
-foreach stale [glob -nocomplain -directory $cells *.mag] {
-    file delete $stale
-}
-load capnet -silent
-cellname delete (UNNAMED)
-
-#------------------------------------------------------------------------------
-# Drawing helpers
-#------------------------------------------------------------------------------
 source [file join $root layout draw.tcl]
-
-set cuts {}
-set ports {}
+open_cell capnet
 
 #------------------------------------------------------------------------------
 # Array geometry
@@ -486,11 +459,5 @@ paint_ports
 #------------------------------------------------------------------------------
 # Output
 #------------------------------------------------------------------------------
-
-select top cell
-save capnet
-writeall force
-set gds [file join $out capnet.gds]
-gds write $gds
-puts "wrote $gds"
+write_cell capnet
 quit -noprompt

@@ -92,3 +92,80 @@ proc row_width {nf l} { return [expr {1.02 + $nf * ($l + 0.38)}] }
 proc ring_tie {x_strip x_ring yc} {
     rect metal1 $x_strip [expr {$yc - 0.2}] $x_ring [expr {$yc + 0.2}]
 }
+
+#------------------------------------------------------------------------------
+# Cell set-up and output
+#------------------------------------------------------------------------------
+# LAYOUT_DIR overrides the default build/layout of the project that holds
+# the scripts, so that a copy of the project rebuilds its own. Each cell
+# keeps its generated subcells in a folder of its own, because a script
+# clears the stale subcells beside it.
+
+proc open_cell {cell} {
+    global env
+    if {[info exists env(LAYOUT_DIR)] && $env(LAYOUT_DIR) ne ""} {
+        set ::out [file normalize $env(LAYOUT_DIR)]
+    } else {
+        set ::out [file join $::root build layout]
+    }
+    set cells [file join $::out ${cell}_cells]
+    file mkdir $cells
+    cd $cells
+    crashbackups stop
+    drc off
+    foreach stale [glob -nocomplain -directory $cells *.mag] {
+        file delete $stale
+    }
+    load $cell -silent
+    cellname delete (UNNAMED)
+    set ::cuts {}
+    set ::ports {}
+}
+
+# Two repairs of the rppd cells are made in the GDS. At the far head,
+# SalBlock (28/0) of the cell grows into the gap that the poly patch closes
+# and ends on the contact (Sal.e, Rppd.c), so it is cut back to the body's
+# lower edge as at the near head. Magic writes rppd without EXTBlock
+# (111/0), without which no extraction sees a resistor, so the resistor's
+# poly (5/0 at the heads, 128/0 over the body) grown by 0.18 um (Rppd.d) is
+# added, with the gaps between its fingers closed over close um (EXTB.b).
+set rppd_repair {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+poly, body = layout.layer(5, 0), layout.layer(128, 0)
+salblock, block = layout.layer(28, 0), layout.layer(111, 0)
+grow, close = round(0.18 / layout.dbu), round(float(sys.argv[2]) / layout.dbu)
+for cell in layout.each_cell():
+    if not cell.name.startswith("rppd"):
+        continue
+    outline = (db.Region(cell.shapes(poly)) + db.Region(cell.shapes(body))).merged()
+    cell.shapes(block).insert(outline.sized(grow).sized(close).sized(-close))
+    lower = db.Region(cell.shapes(body)).bbox().bottom
+    kept = db.Region(cell.shapes(salblock))
+    kept &= db.Region(db.Box(kept.bbox().left, lower, kept.bbox().right, kept.bbox().top))
+    cell.shapes(salblock).clear()
+    cell.shapes(salblock).insert(kept)
+layout.write(sys.argv[1])
+}
+
+# Writes CELL.gds into the output folder; with close, the rppd repairs too.
+proc write_cell {cell {close ""}} {
+    global env
+    select top cell
+    save $cell
+    writeall force
+    set gds [file join $::out $cell.gds]
+    gds write $gds
+    if {$close ne ""} {
+        set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+        if {[catch {exec $python -c $::rppd_repair $gds $close} problem]} {
+            puts stderr "the resistors of $gds were not repaired: $problem"
+            file delete $gds
+            exit 1
+        }
+    }
+    puts "wrote $gds"
+}
+
