@@ -45,7 +45,7 @@ RTSTEP TSTEP  VCM    1k
 .options method=gear reltol=1e-4
 
 .control
-tran 10u 50m uic
+tran 5u 50m uic
 let tsettle = 2.035m
 .include $ROOT/benches/inc/settle_read.ctl
 meas tran outp_max max v(outp) from=45m to=50m

@@ -293,30 +293,45 @@ TopMetal2 input lines are not among the layers drawn.
 
 Three studies run outside CI, each with its record in doc/.
 ``make crossings`` (doc/crossings.rst) runs the block benches and the AC
-benches at seven crossings of the specification's ranges. ``make mismatch``
-(doc/mismatch.rst) runs 300 samples of the cmrr, inject and ac benches at tt
-with seeds other than CI's. ``make records`` (doc/records.rst) runs the
-long records on the model.
+benches at 24 crossings of the specification's ranges: the slow and fast
+MOS corners at the supply and temperature ends, and the skewed corners sf
+and fs at every pairing of supply end and temperature end, with the
+passives at either end and the one case of fast resistors with slow
+capacitors. ``make mismatch`` (doc/mismatch.rst) runs 300 samples of the
+cmrr, inject and ac benches at tt with seeds other than CI's. ``make
+records`` (doc/records.rst) runs the long records on the model.
 
 The main figures of the studies are listed below, each with the run that
-made it. The crossings were run before the SETTLE sequence and the logic
-benches' start were changed; they run the block benches and the AC
-benches, whose circuits and measurements those changes left as they were
-(ac.sp and noise.sp only write data files for the curves now).
+made it. The mismatch record is of the macro with only the OTA and the
+CMFB drawn, before the pseudo-resistors, the settle count and the CMFB's
+offset were changed; it was not run again (signoff/pending).
 
-====================================  ==============================  ===============
+====================================  ==============================  =====================
 quantity                              figure                          run
-====================================  ==============================  ===============
-CMRR at 50 Hz, 300 samples            72.1 dB worst, 75.7 dB median   make mismatch
-midband gain, 300 samples             39.871 to 39.891 dB             make mismatch
-injection error, 300 samples          -0.104 to -0.132 dB             make mismatch
-output CM at rest, crossings          3.8 to 14.8 mV                  make crossings
-CM phase margin, crossings            55.3 to 61.7 deg                make crossings
-input noise, crossings                1.87 to 2.56 uVrms              make crossings
-high-pass corner at 70 C, crossings   0.08 to 0.80 Hz                 make crossings
-model records, tt and ss_cold         39.85 to 39.92 dB, all pass     make records
-model records, ff_hot                 37.85 to 39.55 dB, 8 misses     make records
-====================================  ==============================  ===============
+====================================  ==============================  =====================
+CMRR at 50 Hz, 300 samples            72.1 dB worst, 75.7 dB median   make mismatch, earlier
+midband gain, 300 samples             39.871 to 39.891 dB             make mismatch, earlier
+injection error, 300 samples          -0.104 to -0.132 dB             make mismatch, earlier
+midband gain, crossings               39.85 to 39.91 dB               make crossings
+OTA open-loop gain, crossings         83.9 to 89.9 dB                 make crossings
+input pair's VSD, crossings           198 to 438 mV                   make crossings
+output CM at rest, crossings          0.12 to 11.4 mV                 make crossings
+CM phase margin, crossings            57.1 to 67.5 deg                make crossings
+input noise, crossings                1.74 to 2.27 uVrms              make crossings
+high-pass corner, crossings           0.0007 to 0.33 Hz               make crossings
+model records, tt and ss_cold         every window passes             make records
+model records, ff_hot                 38.17 to 39.31 dB, 4 misses     make records
+====================================  ==============================  =====================
 
-Every one of the 300 cmrr and 300 inject runs gave a value, and none needed
-ngspice's transient fallback (doc/failures.rst, failure 19).
+At slow NMOS, fast PMOS, 1.08 V, 0 C with fast passives the ac, ota_ol and
+noise benches found no operating point, so their rows were not measured
+there, while the loop bench solved the same corner; at four cold
+fast-NMOS, slow-PMOS crossings the leakage bench's solve fell back to
+ngspice's transient operating point and printed gmin's current. Both stay
+in signoff/pending. The transient and injection benches were run at the
+one crossing where the third review found them missing (sf, 1.08 V, 70 C,
+fast resistors, slow capacitors): ``signoff sim
+studies/timbre_crossings.toml tran --corner sf_lo_hot_rbcs_cwcs --at
+eoffset=0`` gives 39.71 dB (39.24 dB before the second stage was
+shortened) and the same command for inject with ``--at tstep_offset=0``
+-0.113 dB (-0.387 dB before).

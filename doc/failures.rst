@@ -644,6 +644,39 @@ Fix
    ratio is set by width, in steps that keep each cell's height on the
    10 nm grid (a 1.045 um device put its ring's contacts off grid).
 
+31. The power-up bench stopped at ss_cold with every block extracted
+-------------------------------------------------------------------
+
+Seen
+   recover.sp stopped on "timestep too small" at 291 us of the supply ramp
+   at ss_cold ("trouble with node vdd"), with every block extracted; the
+   same bench on the schematics gave 1.9 mV.
+
+Cause
+   A numerical stall of the step control at about 0.3 V of supply: 10 us and
+   20 us output steps stopped at the same place, itl4 100 did not help.
+
+Fix
+   The bench steps at 5 us: 1.9 mV at ss_cold on the extracted blocks.
+
+32. The output CM at rest spreads over mismatch
+-----------------------------------------------
+
+Seen
+   The new row cm_rest_mc (the cmrr bench's 30 samples at tt) reads 2.2 to
+   19.8 mV, 4 samples above 15 mV.
+
+Cause
+   Not yet found by a run. An estimate from the device sizes points at the
+   CMFB's REF mirrors, whose 1/4 um feet give about 3% of current mismatch
+   a sigma; the OTA's control tail carries four times REF, and at 13 uS of
+   CM transconductance that is near 10 mV of output CM. The
+   common-centroid quad and the trim (failure 30) lowered the systematic
+   part alone.
+
+Fix
+   None yet; the row stays on signoff/pending.
+
 Layout
 ------
 

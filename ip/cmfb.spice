@@ -87,7 +87,8 @@ XMD    VCMFB  VCMFB  VDD   VDD  sg13_lv_pmos w=24u  l=6u  ng=3
 * fast, hot) and more where it is small. This 0.3/160 um stack, gated from
 * VCM, feeds VCMFB about 0.4% of the bias at ss_cold and 2% at ff_hot,
 * which XMD then does not carry. With it and the copy above, the output CM
-* rests 4.8, 1.7 and 5.3 mV from VCM at ss_cold, tt and ff_hot, against
+* rests 1.7, 2.8 and 12.2 mV from VCM at ss_cold, tt and ff_hot with the
+* OTA's 2 um second stage (4.8, 1.7 and 5.3 mV with the 4 um one), against
 * 13.1, 2.3 and 13.8 mV before.
 XMI1   SI1    VCM    VDD   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
 XMI2   SI2    VCM    SI1   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
