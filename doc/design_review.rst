@@ -254,9 +254,9 @@ covers it; the figures are from the runs named in doc/datasheet.rst.
        pair's capacitance from pair_op, and the noise from ota_noise (the
        OTA with a noiseless network, the capacitive scaling included).
        The model's midband gain is compared with the macro's ac bench.
-     - row model_gain; fault tmsw_settle_inverted (the SETTLE buffer's
-       second inverter fed from EN4, in netlist and layout), which no block
-       bench of the model sees and model_gain catches.
+     - row model_gain; fault tmsw_short_on (both short switches' NMOS
+       gated from en0_bar, in netlist and layout), which no block bench of
+       the model sees and model_gain catches.
    * - 18
      - cm_rest was 13.8 mV of 15 with no mismatch, the DDA's sense devices
        were drawn in a line without dummies, and no mismatch run printed it.
