@@ -335,3 +335,18 @@ studies/timbre_crossings.toml tran --corner sf_lo_hot_rbcs_cwcs --at
 eoffset=0`` gives 39.71 dB (39.24 dB before the second stage was
 shortened) and the same command for inject with ``--at tstep_offset=0``
 -0.113 dB (-0.387 dB before).
+
+11. Skin temperature
+--------------------
+
+An ambulatory patch works near 37 C. signoff/timbre_37c.toml runs the
+impulse test of the ambulatory ECG standard (3 mV for 100 ms, then at most
+0.1 mV of baseline displacement and 0.3 mV/s of slope, input-referred) on
+the extracted macro at the kit's five MOS corners, 1.2 V and 37 C. In the CI
+run of 2026-12-25 the displacement row was met at every corner, while the
+slope reached 0.332 mV/s at fs and the bench's own check of the pulse
+height, read through the nominal gain of 100, 2.892 mV at ff against 2.9
+to 3.1 mV. Both misses are on signoff/pending; before the capacitor network
+was drawn and the CMFB and the OTA's second stage were changed, the same
+bench gave a slope of 0.09 to 0.13 mV/s and heights of 2.91 to 2.94 mV.
+

@@ -158,8 +158,8 @@ proc datasheet::table {values_path rows run} {
         "The figures below are from $run. Least and greatest are taken over" \
         "the corners, the values of each row's sweep and, where a row has them," \
         "its mismatch samples. Typical is the value at tt, or the median over" \
-        "tt's sweep or samples. Extracted means the OTA and the CMFB from their" \
-        "layout with every other block on its schematic. This table is written" \
+        "tt's sweep or samples. Extracted means every analog block from its" \
+        "layout. This table is written" \
         "by doc/datasheet_table.tcl." \
         "" \
         ".. list-table::" \

@@ -1,9 +1,9 @@
 The figures below are from signoff run signoff/timbre.toml of 2026-12-25. Least and greatest are taken over
 the corners, the values of each row's sweep and, where a row has them,
 its mismatch samples. Typical is the value at tt, or the median over
-tt's sweep or samples. Extracted means the OTA and the CMFB from their
-layout with every other block on its schematic. This table is written
-by tools/datasheet_table.tcl.
+tt's sweep or samples. Extracted means every analog block from its
+layout. This table is written
+by doc/datasheet_table.tcl.
 
 .. list-table::
    :header-rows: 1
@@ -18,58 +18,58 @@ by tools/datasheet_table.tcl.
      - source
    * - gain
      - min 39.5, max 40.5
-     - 39.83
-     - 39.88
-     - 39.90
+     - 39.85
+     - 39.89
+     - 39.91
      - dB
      - extracted
    * - ota_gain
      - min 75
-     - 83.05
-     - 87.01
-     - 88.57
+     - 84.69
+     - 87.51
+     - 89.45
      - dB
      - extracted
    * - noise
      - max 4
-     - 1.971
-     - 2.045
-     - 2.730
+     - 1.839
+     - 1.901
+     - 2.306
      - uVrms
      - extracted
    * - bandwidth
      - min 1000
-     - 30094
-     - 35809
-     - 42327
+     - 32159
+     - 38532
+     - 46142
      - Hz
      - extracted
    * - cmrr
      - min 60
-     - 73.91
-     - 75.35
-     - 78.18
+     - 73.79
+     - 75.66
+     - 77.15
      - dB
      - extracted
    * - pm_dm
      - min 55
-     - 89.85
-     - 89.89
-     - 90.01
+     - 90.77
+     - 90.86
+     - 90.91
      - deg
      - extracted
    * - pm_cm
      - min 45
-     - 52.60
-     - 58.90
-     - 63.96
+     - 57.51
+     - 62.76
+     - 67.17
      - deg
      - extracted
    * - startup
      - min 0.5, max 2.0
-     - 0.8117
-     - 1.000
-     - 1.295
+     - 0.8131
+     - 1.003
+     - 1.297
      - uA
      - schematic
    * - supply
@@ -81,30 +81,30 @@ by tools/datasheet_table.tcl.
      - extracted
    * - inject
      - min -0.3, max 0.3
-     - -0.1635
-     - -0.1197
-     - -0.1020
+     - -0.1301
+     - -0.09667
+     - -0.08120
      - dB
      - extracted
    * - function
      - min 39.5, max 40.5
-     - 39.76
-     - 39.88
-     - 39.90
+     - 39.61
+     - 39.83
+     - 39.91
      - dB
      - extracted
    * - function_tt
      - min 39.5, max 40.5
-     - 39.88
-     - 39.88
-     - 39.88
+     - 39.81
+     - 39.81
+     - 39.81
      - dB
      - extracted
    * - model_gain
      - min -0.2, max 0.2
-     - -0.006810
-     - -0.004547
-     - 0.001415
+     - 0.04653
+     - 0.05845
+     - 0.08072
      - dB
      - model, fitted to the extracted core
    * - logic_bench
@@ -116,16 +116,16 @@ by tools/datasheet_table.tcl.
      - RTL in Icarus
    * - logic_setup
      - min 0
-     - 48.89
-     - 48.89
-     - 48.89
+     - 48.71
+     - 48.71
+     - 48.71
      - ns
      - routed logic, OpenSTA
    * - logic_hold
      - min 0
-     - 0.1120
-     - 0.1120
-     - 0.1120
+     - 0.1090
+     - 0.1090
+     - 0.1090
      - ns
      - routed logic, OpenSTA
    * - logic_route
@@ -137,72 +137,93 @@ by tools/datasheet_table.tcl.
      - routed logic, OpenSTA
    * - hp_70c (stretch)
      - max 1
-     - 0.07042
-     - 0.2270
-     - 0.9353
+     - 0.06739
+     - 0.1445
+     - 0.3369
      - Hz
      - extracted
    * - noise_tt (stretch)
      - max 3
-     - 2.045
-     - 2.045
-     - 2.045
+     - 1.901
+     - 1.901
+     - 1.901
      - uVrms
      - extracted
    * - leakage
      - max 0.1
-     - 3.04e-05
-     - 8.54e-05
-     - 0.000491
+     - 8.48e-05
+     - 0.000105
+     - 0.000232
      - pA
      - schematic
    * - pr_corner
      - max 0.05
-     - 0.01088
-     - 0.01088
-     - 0.01088
+     - 0.01106
+     - 0.01106
+     - 0.01106
      - Hz
      - schematic
    * - bias_current
      - min 0.8, max 1.3
-     - 0.8078
-     - 0.9946
-     - 1.287
+     - 0.8077
+     - 0.9959
+     - 1.288
      - uA
      - schematic
+   * - hp
+     - max 0.5
+     - 0.000657
+     - 0.006929
+     - 0.3369
+     - Hz
+     - extracted
+   * - pair_vsd
+     - min 150
+     - 260.1
+     - 330.2
+     - 361.7
+     - mV
+     - extracted
    * - cm_5mv
      - max 30
-     - 2.210
-     - 2.210
-     - 19.14
+     - 8.038
+     - 10.31
+     - 20.58
      - mV
      - extracted
    * - cm_rest
      - max 15
-     - 2.174
-     - 2.174
-     - 13.82
+     - 1.715
+     - 2.775
+     - 12.20
+     - mV
+     - extracted
+   * - cm_rest_mc
+     - max 15
+     - 2.156
+     - 5.804
+     - 19.78
      - mV
      - extracted
    * - overload_gain
      - min 39.5, max 40.5
-     - 39.83
-     - 39.87
-     - 39.89
+     - 39.68
+     - 39.88
+     - 39.91
      - dB
      - extracted
    * - overload_cm
      - max 30
-     - 2.335
-     - 2.335
-     - 14.19
+     - 1.954
+     - 2.969
+     - 12.49
      - mV
      - extracted
    * - offset_gain
      - min 39.5, max 40.5
-     - 39.76
-     - 39.88
-     - 39.90
+     - 39.61
+     - 39.82
+     - 39.92
      - dB
      - extracted
    * - cm_step
@@ -214,37 +235,37 @@ by tools/datasheet_table.tcl.
      - extracted
    * - cm_step_end
      - max 30
-     - 0.6026
-     - 2.910
-     - 18.73
+     - 0.6424
+     - 3.153
+     - 14.54
      - mV
      - extracted
    * - short_enter
      - max 30
-     - 2.210
-     - 2.210
-     - 13.82
+     - 1.861
+     - 2.762
+     - 12.20
      - mV
      - extracted
    * - short_leave
      - max 30
-     - 7.791
-     - 7.791
-     - 19.32
+     - 1.885
+     - 2.787
+     - 12.22
      - mV
      - extracted
    * - recover
      - max 30
-     - 2.215
-     - 2.215
-     - 13.81
+     - 1.888
+     - 2.747
+     - 12.19
      - mV
      - extracted
    * - inject_rest
      - min -0.3, max 0.3
-     - -0.1635
-     - -0.1197
-     - -0.1020
+     - -0.1301
+     - -0.09678
+     - -0.08120
      - dB
      - extracted
    * - tm_reset
@@ -277,113 +298,113 @@ by tools/datasheet_table.tcl.
      - schematic
    * - op_ac
      - max 5
-     - 0.08268
-     - 1.195
-     - 4.425
+     - 0.1098
+     - 0.9487
+     - 3.727
      - mV
      - extracted
    * - op_ota_ol
      - max 5
-     - 0.08268
-     - 1.195
-     - 4.425
+     - 0.1098
+     - 0.9487
+     - 3.727
      - mV
      - extracted
    * - op_noise
      - max 5
-     - 0.08268
-     - 1.195
-     - 4.425
+     - 0.1098
+     - 0.9487
+     - 3.727
      - mV
      - extracted
    * - op_loop
      - max 5
-     - 0.08240
-     - 1.195
-     - 4.315
+     - 0.1087
+     - 0.9977
+     - 3.048
      - mV
      - extracted
    * - op_tran
      - max 5
-     - 0.008667
-     - 0.01257
-     - 0.02449
+     - 0.09998
+     - 0.1354
+     - 0.3961
      - mV
      - extracted
    * - op_inject
      - max 5
-     - 2.11e-06
-     - 2.11e-06
-     - 5.9e-06
+     - 1.12e-05
+     - 0.001314
+     - 0.09287
      - mV
      - extracted
    * - op_supply
      - max 5
-     - 9.2e-07
-     - 4.22e-06
-     - 4.57e-06
+     - 6.07e-06
+     - 0.000765
+     - 0.001445
      - mV
      - extracted
    * - op_cm5mv
      - max 5
-     - 0.000174
-     - 0.000251
-     - 0.000495
+     - 0.001984
+     - 0.003484
+     - 0.005743
      - mV
      - extracted
    * - op_recover
      - max 5
-     - 4.95e-05
-     - 5.81e-05
-     - 0.000166
+     - 0.000498
+     - 0.000855
+     - 0.001512
      - mV
      - extracted
    * - op_overload
      - max 5
-     - 1.29e-06
-     - 2.46e-06
-     - 5.35e-06
+     - 3.77e-05
+     - 9.76e-05
+     - 9.76e-05
      - mV
      - extracted
    * - op_cmstep
      - max 5
-     - 7.07e-07
-     - 1.08e-06
-     - 1.81e-06
+     - 1.22e-05
+     - 0.000795
+     - 0.001438
      - mV
      - extracted
    * - op_shortmode
      - max 5
-     - 8.9e-07
-     - 1.17e-06
-     - 3.01e-06
+     - 3.22e-05
+     - 0.003896
+     - 1.444
      - mV
      - extracted
    * - model_midband
      - min 39.5, max 40.5
-     - 39.83
-     - 39.88
-     - 39.89
+     - 39.93
+     - 39.95
+     - 39.96
      - dB
      - model, fitted to the extracted core
    * - model_noise
      - max 4
-     - 1.962
-     - 2.036
-     - 2.729
+     - 1.849
+     - 1.880
+     - 2.257
      - uVrms
      - model, fitted to the extracted core
    * - model_noise_err
      - min -10, max 10
-     - -0.4503
-     - -0.4503
-     - -0.03989
+     - -2.161
+     - -1.067
+     - 0.5008
      - %
      - model, fitted to the extracted core
    * - op_model
      - max 5
-     - 0.08268
-     - 1.195
-     - 4.425
+     - 0.1098
+     - 0.9487
+     - 3.727
      - mV
      - extracted

@@ -64,98 +64,80 @@ macro. What is still open is listed in signoff/pending.
 
 ## Results
 
-Every figure below is from the run `signoff run signoff/timbre.toml` of
-2026-12-25 (build/signoff/timbre, spec/table.md), with the OTA and the CMFB
-extracted and every other block on its schematic, and is the worst value
-over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot
-(ff, 1.32 V, 70 C) unless the row says otherwise. Mismatch rows are 30
-fixed-seed samples at tt. Its verdict is SIGNOFF PASS, and signoff/pending
-is empty. doc/datasheet.rst lists every row with its least, typical and
-greatest figure.
+Every figure below is from the CI run of 2026-12-25 (`.ci/run` on a clean
+clone, `signoff run signoff/timbre.toml`, build/signoff/timbre), with all
+five analog blocks extracted, and is the worst value over the corners tt
+(1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C)
+unless the row says otherwise. Mismatch rows are 30 fixed-seed samples at
+tt. Its verdict is SIGNOFF OPEN: every specification row is met, and the
+one project row that misses, cm_rest_mc, is on signoff/pending.
+doc/datasheet.rst lists every row with its least, typical and greatest
+figure.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| gain (peak of the closed-loop gain) | 39.5 to 40.5 dB | 39.83 dB | ff_hot |
-| ota_gain (open loop, CMFB closed) | at least 75 dB | 83.05 dB | ff_hot |
-| noise, 0.5 Hz to 1 kHz | at most 4 uVrms | 2.73 uVrms | ff_hot |
-| noise_tt (stretch) | at most 3 uVrms | 2.05 uVrms | tt |
-| bandwidth (low-pass corner) | at least 1 kHz | 30.1 kHz | ss_cold |
-| hp_70c (stretch) | at most 1 Hz | 0.94 Hz | ff_hot, 70 C |
-| cmrr at 50 Hz | at least 60 dB | 73.9 dB | tt, sample 30 of 30 |
-| pm_dm | at least 55 deg | 89.9 deg | ff_hot |
-| pm_cm | at least 45 deg | 52.6 deg | ff_hot |
-| startup (iref 200 us after a 1 us or 1 ms ramp) | 0.5 to 2 uA | 0.81 to 1.29 uA | ss_cold to ff_hot |
+| gain (peak of the closed-loop gain) | 39.5 to 40.5 dB | 39.85 dB | ff_hot |
+| ota_gain (open loop, CMFB closed) | at least 75 dB | 84.69 dB | ff_hot |
+| noise, 0.5 Hz to 1 kHz | at most 4 uVrms | 2.31 uVrms | ff_hot |
+| noise_tt (stretch) | at most 3 uVrms | 1.90 uVrms | tt |
+| bandwidth (low-pass corner) | at least 1 kHz | 32.2 kHz | ss_cold |
+| hp_70c (stretch) | at most 1 Hz | 0.34 Hz | ff_hot, 70 C |
+| cmrr at 50 Hz | at least 60 dB | 73.8 dB | tt, sample 12 of 30 |
+| pm_dm | at least 55 deg | 90.8 deg | ff_hot |
+| pm_cm | at least 45 deg | 57.5 deg | ff_hot |
+| startup (iref 200 us after a 1 us or 1 ms ramp) | 0.5 to 2 uA | 0.81 to 1.30 uA | ss_cold to ff_hot |
 | supply | at most 56 uA | 33.2 uA | tt |
-| inject (gain less 12.04 dB) | within 0.3 dB | -0.16 dB | ff_hot |
-| function (tran, 50 Hz CM interference) | 39.5 to 40.5 dB | 39.76 dB | ff_hot |
-| function_tt (power-up, reset, ECG record) | 39.5 to 40.5 dB | 39.88 dB | tt |
-| model_gain (model less transistors) | within 0.2 dB | -0.0068 dB | ss_cold |
-| logic_bench (reset test and random bench) | 0 failures | 0 of 951,478 checks | no corner |
-| logic_setup, logic_hold (routed, slow and fast, 5% derate) | at least 0 ns | 48.89 ns, 0.112 ns | slow, fast |
+| inject (gain less 12.04 dB) | within 0.3 dB | -0.13 dB | ff_hot |
+| function (tran, 50 Hz CM interference) | 39.5 to 40.5 dB | 39.61 dB | ff_hot |
+| function_tt (power-up, reset, ECG record) | 39.5 to 40.5 dB | 39.81 dB | tt |
+| model_gain (model from block benches less the macro) | within 0.2 dB | 0.081 dB | ff_hot |
+| logic_bench (reset test and random bench) | 0 failures | 0 | no corner |
+| logic_setup, logic_hold (routed, slow and fast, 5% derate) | at least 0 ns | 48.71 ns, 0.109 ns | slow, fast |
 | logic_route | 0 violations | 0 | no corner |
 
-The project's own rows:
+The project's own rows, from the same run:
 
 | row | limit | figure | where |
 |---|---|---|---|
-| leakage into a summing node | at most 0.1 pA | 4.9e-4 pA | ff_hot |
+| leakage into a summing node | at most 0.1 pA | 2.3e-4 pA | ff_hot |
 | pr_corner (pseudo-resistor with Cfb) | at most 0.05 Hz | 0.011 Hz | tt |
-| bias_current | 0.8 to 1.3 uA | 0.81 to 1.29 uA | ss_cold to ff_hot |
-| cm_5mv (output CM, 5 mV-peak input) | at most 30 mV | 19.1 mV | ff_hot |
-| cm_rest (output CM at rest) | at most 15 mV | 13.8 mV | ff_hot |
-| recover (power-up with reset) | at most 30 mV | 13.8 mV | ff_hot |
-| overload_gain (300 mV electrode step, 10 ms reset, 4 edges at 10 MHz) | 39.5 to 40.5 dB | 39.83 dB | ff_hot |
-| overload_cm (outputs after that recovery) | at most 30 mV | 14.2 mV | ff_hot |
-| offset_gain (tran, 300 mV electrode offset either way) | 39.5 to 40.5 dB | 39.76 dB | ff_hot |
-| cm_step (time outside 30 mV after a 100 mV body step, no reset) | at most 1 ms | 0 ms | all |
-| cm_step_end (outputs 25 ms after the body step) | at most 30 mV | 18.7 mV | ss_cold |
-| short_enter (short mode entered with 20 mV of electrode offset) | at most 30 mV | 13.8 mV | ff_hot |
-| short_leave (short mode left with the same offset) | at most 30 mV | 19.3 mV | ff_hot |
-| inject_rest (TSTEP 25 mV off VCM) | within 0.3 dB | -0.16 dB | ff_hot |
-| atest_cm | 0.49 to 0.51 V | 0.500 V | all |
-| atest_bias | 0.95 to 1.05 uA | 0.9998 uA | ff_hot |
-| ctp_overlap | at most 0 ns | 0 ns | all |
-| tm_reset (tm_ctrl in Icarus: reset without CLK, exact edge counts) | 0 failures | 0 | no corner |
-| model_midband (the model's midband gain) | 39.5 to 40.5 dB | 39.83 dB | ff_hot |
-| model_noise (the model's .noise, 0.5 Hz to 1 kHz) | at most 4 uVrms | 2.73 uVrms | ff_hot |
-| model_noise_err (model less transistors) | within 10% | -0.45% | tt |
-| op_ac, op_ota_ol, op_noise, op_loop, op_model (summing nodes at the AC benches' operating point) | at most 5 mV | 4.42 mV | ss_cold |
-| op_tran, op_inject, op_supply, op_cm5mv, op_recover, op_overload, op_cmstep, op_shortmode (summing nodes at the end of the reset) | at most 5 mV | 0.024 mV | ss_cold |
+| bias_current | 0.8 to 1.3 uA | 0.808 to 1.288 uA | ss_cold to ff_hot |
+| hp (high-pass corner) | at most 0.5 Hz | 0.34 Hz | ff_hot |
+| pair_vsd (input pair's VSD) | at least 150 mV | 260 mV | ff_hot |
+| cm_5mv (output CM, 5 mV-peak input) | at most 30 mV | 20.6 mV | ff_hot |
+| cm_rest (output CM at rest) | at most 15 mV | 12.2 mV | ff_hot |
+| cm_rest_mc (the same over 30 samples) | at most 15 mV | 19.8 mV, missed, pending | tt, sample 25 |
+| recover (power-up with reset) | at most 30 mV | 12.2 mV | ff_hot |
+| overload_gain (300 mV electrode step, 10 ms reset, 4 edges at 32.768 kHz) | 39.5 to 40.5 dB | 39.68 dB | ff_hot |
+| overload_cm | at most 30 mV | 12.5 mV | ff_hot |
+| offset_gain (tran, 300 mV electrode offset either way) | 39.5 to 40.5 dB | 39.61 dB | ff_hot |
+| cm_step, cm_step_end (100 mV body step) | at most 1 ms, 30 mV | 0 ms, 14.5 mV | all, ff_hot |
+| short_enter, short_leave (150 mV on each electrode, CLK running) | at most 30 mV | 12.2 mV, 12.2 mV | ff_hot |
+| inject_rest (TSTEP 25 mV off VCM) | within 0.3 dB | -0.13 dB | ff_hot |
+| atest_cm, atest_bias, ctp_overlap | as in signoff/timbre.toml | 0.500 V, 0.9998 uA, 0 ns | all |
+| tm_reset | 0 failures | 0 | no corner |
+| model_midband, model_noise, model_noise_err | 39.5 to 40.5 dB, 4 uVrms, 10% | 39.93 dB, 2.26 uVrms, -2.2% | ff_hot |
+| op_* (summing nodes where each bench starts) | at most 5 mV | 3.73 mV | ss_cold |
 
-The drawn cells' own configurations, `signoff run signoff/ota.toml` and
-`signoff run signoff/cmfb.toml`, pass DRC with no error, LVS and
-extraction, and give 31,883 um2 (ota) and 5,944 um2 (cmfb); their rows hold
-the OTA's supply current (23.5 to 24.1 uA) and the CMFB's common-mode
-transconductance (12.4 to 14.0 uS) on the extracted netlists. The project's
-rule script (`make rules`) finds no LU.b or wide-metal spacing violation in
-either cell. Four planted faults are caught: the OTA's Miller capacitors at
-a quarter of their size (row pm_cm), the OTA's load rows drawn without their
-guard rings (`make rules`, LU.b), Cfb typed as two units in the capacitor
-network's generator (row model_midband, 33.9 dB at tt) and SETTLE restarted
-only by a change of SHORT (row logic_bench).
+signoff/timbre_37c.toml runs the ambulatory ECG standard's impulse test
+(3 mV for 100 ms) at the five MOS corners at 1.2 V and 37 C. In the same CI
+run the baseline displacement was met (row impulse_displacement, at most
+0.1 mV), while the slope reached 0.332 mV/s at fs (limit 0.3 mV/s) and the
+bench's own check of the pulse height 2.892 mV at ff (2.9 to 3.1 mV); both
+are on signoff/pending.
 
-The logic runs as RTL through d_cosim in the transient benches. ngspice
-solves their operating point before the co-simulation has driven EN, so
-benches/inc/logic.inc repeats the logic's asynchronous set of SETTLE by
-RST_N low with an XSPICE gate ahead of the EN4 bridge; the operating point
-is then the reset state (doc/failures.rst, failure 19). tm_ctrl routed by
-the stock OpenROAD flow takes 2,123 um2 of cells (108 cells, 26 flip-flops)
-on a 101 by 101 um die, and flow/run_flow.sh took 82 s in the run above.
-
-Three studies run outside CI. `make crossings` (doc/crossings.rst) ran the
-block benches and the AC benches at seven crossings of the ranges; no row
-missed there, the worst being cm_rest 14.8 mV and the hp_70c stretch row
-0.80 Hz (ff_wcs and ff_hi_cold), op_loop 4.25 mV (ss_lo_cold) and pm_cm
-55.3 deg (ss_bcs). `make mismatch` (doc/mismatch.rst) ran 300 samples of
-the cmrr, inject and ac benches at tt with seeds apart from CI's.
-CMRR was 72.1 dB worst (median 75.7 dB), the gain 39.871 to 39.891 dB and
-the injection error -0.104 to -0.132 dB; every run gave a value and none
-needed ngspice's transient fallback (87 min of wall time on 8 cores).
-`make records` (doc/records.rst) ran ECG-like records of 1.2 s
-and 60 s on the model at each corner: every window passes at tt and
-ss_cold; at ff_hot, where f_hp is 0.93 Hz, the one-minute record with
-baseline wander misses in every window (37.85 to 38.98 dB) and the same
-record without wander gives 39.43 to 39.49 dB, both listed as misses.
+The drawn cells' own configurations pass DRC with no error, LVS and
+extraction, each with one row on the cell alone: bias 5,326 um2 (reference
+current 0.808 to 1.288 uA), capnet 111,640 um2 (Cin/Cfb 99.95 a side,
+difference 0%), cmfb 6,969 um2 (CM transconductance 12.8 to 13.7 uS), ota
+31,883 um2 (supply 21 to 27 uA row met) and tmsw 2,883 um2 (CTP overlap 0
+ns). The project's rule script (`make rules`) finds no LU.b or wide-metal
+spacing violation in any of them. Six planted faults are caught: the OTA's
+Miller capacitors at a quarter size (pm_cm), the OTA's load rows without
+guard rings (`make rules`), a Ctest unit strapped to the Cfb line in the
+capacitor network (model_midband), one Cin unit left off side P
+(capnet's ratio_diff_pct), both short switches' NMOS gated from en0_bar
+(model_gain) and SETTLE restarted only by a change of SHORT (logic_bench).
 
 ## Commands
 
@@ -220,16 +202,15 @@ timbre_afe ties CH2_ON to VSS until the second channel exists.
 
 ## Run times
 
-CPU time of the benches that this work added or changed, from `signoff sim
-signoff/timbre.toml BENCH --corner tt` (wall time of one run, with the OTA
-and CMFB extracted): shortmode 4 min 36 s (4 min 12 s at ss_cold), inject
-about 2 min 10 s a run (the 512 edges at 10 MHz take two thirds of it),
-model 17 s, logic 5 s, flow 82 s. The whole `signoff run
-signoff/timbre.toml` took 8 min 33 s of wall time on 8 cores, its three
-planted faults included. The whole CI run (.ci/run on a clean clone with an
-empty HOME) took 462 s of wall time on 2026-12-25, with SIGNOFF PASS for
-signoff/timbre.toml, signoff/ota.toml and signoff/cmfb.toml, the layout
-build, the flow and the four planted faults included.
+The benches with a running CLK are the longest: shortmode 11 to 15 min of
+CPU a corner (about 2,300 edges at 32.768 kHz), inject 4 to 7 min a run
+(the 1028-edge count), from `signoff sim signoff/timbre.toml BENCH
+--corner C`. The whole CI run (.ci/run on a clean clone with an empty
+HOME) took 1,722 s of wall time on 8 cores on 2026-12-25, the layout
+build, the flow and the six planted faults included; `signoff run
+signoff/timbre.toml` alone took about 20 min of it. Outside CI, `make
+crossings` took 8 min of wall time (55 min of CPU) and `make records` 6
+min.
 
 ## Documents
 
