@@ -3,7 +3,8 @@
 #------------------------------------------------------------------------------
 # gnuplot -e "spec='build/signoff/timbre/spec'; out='doc'" doc/curves.gp
 # reads what benches/ac.sp, noise.sp and ecg.sp wrote in their run folders
-# (ac_gain.dat at each corner, inoise.dat and ecg.dat at tt).
+# (ac_gain.dat at each corner, inoise.dat and ecg.dat at tt); the passband
+# curve is the ac gain from 0.1 Hz to 10 kHz at tt and ff_hot.
 
 if (!exists("spec")) spec = 'build/signoff/timbre/spec'
 if (!exists("out")) out = 'doc'
@@ -24,6 +25,17 @@ set yrange [0:45]
 plot spec.'/ac/tt/ac_gain.dat'      using 1:2 with lines lw 2 title "tt, 1.2 V, 27 C", \
      spec.'/ac/ss_cold/ac_gain.dat' using 1:2 with lines lw 2 title "ss, 1.08 V, 0 C", \
      spec.'/ac/ff_hot/ac_gain.dat'  using 1:2 with lines lw 2 title "ff, 1.32 V, 70 C"
+
+# ---- passband ------------------------------------------------------------------
+
+set output out.'/passband.png'
+set xrange [0.1:1e4]
+set yrange [39.4:40.1]
+set ylabel "OUTP - OUTN over INP - INN (dB)"
+set key bottom center
+plot spec.'/ac/tt/ac_gain.dat'      using 1:2 with lines lw 2 title "tt, 1.2 V, 27 C", \
+     spec.'/ac/ff_hot/ac_gain.dat'  using 1:2 with lines lw 2 title "ff, 1.32 V, 70 C", \
+     39.5 with lines dt 2 lc rgb "black" title "specification's least gain"
 
 # ---- input-referred noise density ---------------------------------------------
 

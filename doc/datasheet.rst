@@ -164,6 +164,13 @@ gain of the whole macro at the three corners is shown first.
 .. image:: gain.png
    :width: 80%
 
+The passband from 0.1 Hz to 10 kHz at tt and ff_hot is drawn on a scale of
+tenths of a decibel, with the specification's least gain of 39.5 dB, so
+that a shelf within the ECG band can be seen.
+
+.. image:: passband.png
+   :width: 80%
+
 The input-referred noise density of the noise bench at the three corners
 follows; its integral from 0.5 Hz to 1 kHz is the noise row.
 
