@@ -10,6 +10,8 @@ set pr_w        0.3u     ;# thick-oxide minimum width
 set pr_lengths  {10u 10u 1u} ;# stages from the feedback side; 10u is the model's longest
 set sw_w        0.3u
 set sw_l        4.5u     ;# off leakage below the stack at ff_hot
+set quiet_w     0.5u
+set quiet_l     770u     ;# 0.4 MOhm a side; the followers' gain falls from 0.65 to 0.46 at tt
 
 set here [file dirname [file normalize [info script]]]
 set file [open [file join $here capnet.spice] w]
@@ -41,18 +43,20 @@ proc units {file prefix count summing driven side} {
 # Pseudo-resistor: stages in series from the feedback node to the summing
 # node, each two PMOS diodes in anti-parallel. The midpoints are nets of
 # capnet itself (PRP1, PRP2 ...), so that benches reach them by the same
-# name in the schematic and in the extracted netlist.
-proc pseudo_resistor {file side summing feedback} {
+# name in the schematic and in the extracted netlist. The first stage's
+# well is the feedback node, the others' the quiet node.
+proc pseudo_resistor {file side summing feedback quiet} {
     set upper $feedback
     set stages [llength $::pr_lengths]
     set stage 0
     foreach length $::pr_lengths {
         incr stage
         set lower [expr {$stage == $stages ? $summing : "PR$side$stage"}]
+        set well [expr {$stage == 1 ? $feedback : $quiet}]
         puts $file [format "X%-9s %-6s %-6s %-6s %-6s sg13_hv_pmos w=%s l=%s ng=1" \
-            DA$side$stage $upper $upper $lower $feedback $::pr_w $length]
+            DA$side$stage $upper $upper $lower $well $::pr_w $length]
         puts $file [format "X%-9s %-6s %-6s %-6s %-6s sg13_hv_pmos w=%s l=%s ng=1" \
-            DB$side$stage $lower $lower $upper $feedback $::pr_w $length]
+            DB$side$stage $lower $lower $upper $well $::pr_w $length]
         set upper $lower
     }
 }
@@ -67,13 +71,22 @@ puts $file "* diodes in anti-parallel (DA with gate and drain on the feedback si
 puts $file "* on the summing side). At rest every diode sits at VGS = 0"
 puts $file "* (benches/prcorner.sp). The stages split a large swing of FBP, so each"
 puts $file "* diode stays near its linear range where one alone conducts exponentially"
-puts $file "* (the impulse bench). Every well is on the feedback node, within"
-puts $file "* millivolts of the diodes' sources and drains, so no junction in the"
-puts $file "* stack is biased; an NMOS diode's junction to VSS put 5 mV a stage"
-puts $file "* between XP and FBP at ss_cold. A thick oxide draws no tunnelling"
-puts $file "* current, so the last DB's gate may sit on the summing node. That stage"
-puts $file "* is 1 um long: its gate couples the summing node to the feedback node's"
-puts $file "* well, and at 10 um it took 0.09 dB off the gain, as 5 fF across Cfb."
+puts $file "* (the impulse bench). A thick oxide draws no tunnelling current, so the"
+puts $file "* last DB's gate may sit on the summing node."
+puts $file "*"
+puts $file "* Wells: the first stage's well is the feedback node, the later stages'"
+puts $file "* the quiet node FBCM, which two rppd hold at the middle of FBP and FBN."
+puts $file "* FBCM rests at the feedback nodes' level, so no junction is biased at"
+puts $file "* rest, and it carries no differential signal. With every well on FBP the"
+puts $file "* midpoints' gate and junction capacitance to the well followed the"
+puts $file "* output, and below the midpoints' own corners it acted across Cfb (5.9 fF"
+puts $file "* at 1 Hz at tt on this schematic, a 0.2 dB gain shelf when drawn)."
+puts $file "* PRP1 now sees alike capacitance to FBP and to FBCM from the two equal"
+puts $file "* stages beside it and sits at their resistive middle, so the two currents"
+puts $file "* cancel (benches/capnet_ratio.sp drives FBP with OUTP). Every well stays"
+puts $file "* on a driven node: on a node held by the diodes alone, a well of this"
+puts $file "* size would leak tenths of a picoampere to the substrate at 70 C by the"
+puts $file "* kit's well diode model."
 puts $file "*"
 puts $file "* Settle switches: SETTLE high ties the summing node to the feedback node"
 puts $file "* through 0.2 to 0.6 MOhm (benches/settle_sw.sp). They are long because,"
@@ -104,13 +117,17 @@ foreach {side input summing output feedback test} {
 
     puts $file ""
     puts $file "* pseudo-resistor"
-    pseudo_resistor $file $side $summing $feedback
+    pseudo_resistor $file $side $summing $feedback FBCM
 
     puts $file ""
     puts $file "* settle switch"
     puts $file [format "X%-9s %-6s %-6s %-6s %-6s sg13_hv_nmos w=%s l=%s ng=1" \
         SW$side $summing SETTLE $feedback VSS $::sw_w $::sw_l]
 
+    puts $file ""
+    puts $file "* half of the quiet node's divider"
+    puts $file [format "X%-9s %-6s %-6s %-6s rppd w=%s l=%s" \
+        RQ$side $feedback FBCM VSS $::quiet_w $::quiet_l]
 }
 
 puts $file ""

@@ -304,27 +304,33 @@ for {set row -1} {$row < 15} {incr row} {
 # Pseudo-resistor and settle switch
 #------------------------------------------------------------------------------
 # Drawn for side P in its own frame at the top-left corner, then mirrored
-# for side N at the bottom-left. The four 10 um diodes stand in one column
-# with shared guard rings; the two 1 um diodes stand below in rings of their
-# own, 1.2 um lower so that the two n-wells merge. Every ring is the
-# n-well tie on FBP. Inside a ring a device's source and drain pads sit at
-# its ends, l/2 + 0.19 um from the centre, and its gate bars on Metal2 run
-# above and below the channel.
+# for side N at the bottom-left. The four 10 um diodes stand in one column:
+# the first stage's pair in a well and ring of their own on FBP, 3.5 um
+# above the second stage's pair, which leaves NW.b1's 1.8 um between the
+# two wells. The second stage shares its ring, and the two 1 um diodes
+# stand below in rings of their own, 1.2 um lower so that their n-well
+# merges with the second stage's; that well is the quiet node FBCM. Inside
+# a ring a device's source and drain pads sit at its ends, l/2 + 0.19 um
+# from the centre, and its gate bars on Metal2 run above and below the
+# channel.
 #
-# Metal3 lines beside the column: PRP2 and FBP on the left, PRP1 and XP on
-# the right; SETTLE runs down the far left from one switch to the other.
+# Metal3 lines beside the column: FBP at the far left, clear of PRP2, and
+# PRP1 and XP on the right. SETTLE runs down the far left from one switch
+# to the other. FBCM runs on Metal4 down the right, between the column and
+# the array, from one group's rings to the other's.
 
 set group_x     -14.0
 set line_prp2   -21.0
-set line_fb     -22.5
+set line_fb     -27.5
 set line_settle -24.0
 set line_prp1   -7.0
 set line_x      -5.5
+set line_quiet  -3.17
 
 # name, l, centre y, left net, right net, side of the gate
 set diodes {
-    DA1 10 300.00 FB   PR1 left
-    DB1 10 298.52 FB   PR1 right
+    DA1 10 303.50 FB   PR1 left
+    DB1 10 302.02 FB   PR1 right
     DA2 10 297.04 PR2  PR1 right
     DB2 10 295.56 PR2  PR1 left
     DA3 1  292.88 PR2  X   left
@@ -381,12 +387,17 @@ proc draw_group {side} {
         diode_join $l $y [expr {$gate eq "left" ? -1 : 1}]
     }
 
-    # rings to FBP between DA1 and DB1 and between DA3 and DB3
-    foreach {y l} {299.26 10 292.14 1} {
-        set ring [expr {$::group_x - $l / 2.0 - 0.7}]
-        hwire_at metal1 $ring $::line_fb $y 0.2
-        stack_at $::line_fb $y 0 2
-        lappend ::line_y(FB) $y
+    # first stage's ring to FBP, between DA1 and DB1
+    set ring [expr {$::group_x - 5.7}]
+    hwire_at metal1 $ring $::line_fb 302.76 0.2
+    stack_at $::line_fb 302.76 0 2
+    lappend ::line_y(FB) 302.76
+
+    # later stages' rings to FBCM, between DA2 and DB2 and between DA3 and DB3
+    foreach {y l} {296.30 10 292.14 1} {
+        set ring [expr {$::group_x + $l / 2.0 + 0.7}]
+        hwire_at metal1 $ring $::line_quiet $y 0.2
+        stack_at $::line_quiet $y 0 3
     }
 
     # settle switch: 0.3/4.5 um thick-oxide NMOS, drain on the summing node
@@ -435,6 +446,47 @@ vwire metal3 $line_settle [expr {$height - $settle_top - 0.15}] [expr {$settle_t
 port_at SETTLE metal3 $line_settle [expr {$height / 2.0}]
 
 #------------------------------------------------------------------------------
+# Quiet node
+#------------------------------------------------------------------------------
+# FBCM is the middle of two 770/0.5 um rppd from FBP and FBN, with both
+# heads at their lower corners; Magic extracts 0.48 um more for each bend
+# and 0.4 um more at the heads. XRQP is 20 fingers of 38.02 um (769.92
+# um) and XRQN 18 of 42.31 um (770.14 um), since a second rppd of the same
+# parameters would redraw the first one's cell, and a ring without its
+# upper contacts broke Rppd.a at the bends. Each stands in the left column
+# below its group, FBP or FBN on its left head and FBCM on its right, where
+# the Metal4 line of FBCM passes.
+
+proc quiet_resistor {name fingers l y0 feedback_top} {
+    set width [expr {($fingers - 1) * 0.98 + 1.62}]
+    set x0 [expr {$::line_quiet + 0.81 - $width}]
+    set left [expr {$x0 + 0.81}]
+    set head [expr {$y0 + 0.71}]
+    box values [snap $x0]um [snap $y0]um [snap $x0]um [snap $y0]um
+    magic::gencell sg13g2::rppd $name w 0.5 l $l nx $fingers snake 1 bar 0 vias 0 \
+        guard 1 doports 0
+    patch poly $::line_quiet [expr {$y0 + 0.895}] 0.25 0.095
+
+    # feedback head on Metal2 to the feedback line, quiet head up to Metal4
+    stack $left $head 0 1
+    hwire metal2 $::line_fb $left $head 0.2
+    via via2 $::line_fb $head h v
+    vwire metal3 $::line_fb [expr {min($head, $feedback_top) - 0.2}] \
+        [expr {max($head, $feedback_top) + 0.2}] 0.3
+    stack $::line_quiet $head 0 3
+
+    # substrate ring to the dummy column's Metal5 on VSS
+    set top [expr {$y0 + $l + 1.826}]
+    vwire metal1 -12.5 [expr {$top - 0.1}] [expr {$top + 2.65}] 0.3
+    stack -12.5 [expr {$top + 2.65}] 0 4
+    hwire metal5 -12.5 0.5 [expr {$top + 2.65}] 1.0
+}
+
+quiet_resistor XRQP 20 38.02 236.0 285.8
+quiet_resistor XRQN 18 42.31 31.0 [expr {$height - 285.8}]
+vwire metal4 $line_quiet [expr {$height - 296.50}] 296.50 0.3
+
+#------------------------------------------------------------------------------
 # Buses and ports
 #------------------------------------------------------------------------------
 # The summing-node bus runs on Metal4 from the XP (or XN) line of the
@@ -459,5 +511,5 @@ paint_ports
 #------------------------------------------------------------------------------
 # Output
 #------------------------------------------------------------------------------
-write_cell capnet
+write_cell capnet 0.2
 quit -noprompt
