@@ -35,5 +35,26 @@ echo "gain_db = $&gain_db"
 echo "lp_hz = $&lp_hz"
 echo "hp_hz = $&hp_hz"
 wrdata ac_gain.dat gain
+
+* passband flatness against 1 kHz; a failed meas keeps the mark
+let mark = -1000
+let gain_1hz = mark
+let gain_10hz = mark
+let gain_100hz = mark
+let gain_1khz = mark
+meas ac gain_1hz find gain at=1
+meas ac gain_10hz find gain at=10
+meas ac gain_100hz find gain at=100
+meas ac gain_1khz find gain at=1k
+if gain_1hz > mark and gain_10hz > mark and gain_100hz > mark and gain_1khz > mark
+  let flat_1hz_db = gain_1hz - gain_1khz
+  let flat_10hz_db = gain_10hz - gain_1khz
+  let flat_100hz_db = gain_100hz - gain_1khz
+  echo "flat_1hz_db = $&flat_1hz_db"
+  echo "flat_10hz_db = $&flat_10hz_db"
+  echo "flat_100hz_db = $&flat_100hz_db"
+else
+  echo "ac: a passband point was not measured"
+end
 .endc
 .end

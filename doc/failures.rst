@@ -677,6 +677,87 @@ Cause
 Fix
    None yet; the row stays on signoff/pending.
 
+40. The passband sloped by 0.2 dB below 100 Hz
+----------------------------------------------
+
+Seen
+   The ac bench at tt gave 39.690 dB at 1 Hz, 39.832 at 10 Hz, 39.892 at
+   100 Hz and 39.888 at 1 kHz; at ff_hot 39.614 dB at 10 Hz against 39.835
+   at 1 kHz. The impulse test missed at 37 C (slope 0.332 mV/s at fs_37c,
+   pulse height 2.892 mV at ff_37c).
+
+Cause
+   Every well of the pseudo-resistor stacks sat on FBP or FBN, which follow
+   the outputs. The midpoints' gate, junction and wiring capacitance to the
+   well (FBP to PRP1 14.1 fF and to PRP2 8.1 fF as extracted) reaches the
+   summing node below the midpoints' own corners, where the stages' diodes
+   rather than that capacitance set the midpoints. With FBP following OUTP
+   at 0.653, the drawn network put 13.3 fF across Cfb at 1 Hz, 6.5 fF at
+   10 Hz and 3.4 fF at 100 Hz at tt (5.9, 3.7 and 0.74 fF on the schematic).
+
+Attempts
+   On the schematic, with FBP and FBN following the outputs, at tt: all
+   wells on the summing node gave 5.3, 4.2 and 4.1 fF, from the first
+   stage's 10 um gate on FBP over that well; the stack reversed with its
+   wells on the summing node is the original network's mirror image and
+   gives its coupling exactly; each diode's well on its own gate gave
+   0.12 fF, and every mix of FBP and FBN wells over the six diodes at least
+   2.2 fF at ff_hot. Both good arrangements put wells on the midpoints or
+   the summing node, which only the diodes hold: the kit's well diode model
+   (ddnwpsub) gives 0.37 pA at 70 C for a 42 um2 well at 0.1 V, and no
+   simulated netlist carries that diode. Wells on VSS bias the junctions
+   forward by 90 mV, moved PRP1 by 1 mV at ff_hot and cut the
+   pseudo-resistance by 27 to 34%.
+
+Fix
+   The first stage's well stays on FBP and the later stages' wells are on
+   FBCM, the middle of two 770/0.5 um rppd between FBP and FBN, which
+   carries no differential signal. PRP1 then sees alike capacitance to FBP
+   and to FBCM from the two equal stages beside it and sits at their
+   resistive middle, so the two currents cancel. The FB line was moved
+   5 um further out, clear of PRP2. The coupling across Cfb is 1.79 to
+   1.96 fF over the three corners (``signoff run signoff/capnet.toml``),
+   1.83 fF of it the OUTP wiring to XP, and the ac bench gives the gain at
+   10 Hz 0.008 to 0.012 dB above the gain at 1 kHz. The 0.4 MOhm load takes
+   the followers' gain from 0.65 to 0.46 at tt (0.56 to 0.40 at ff_hot),
+   which lowers the high-pass corner at ff_hot from 0.34 to 0.21 Hz. The
+   impulse rows are met at all five 37 C corners.
+
+41. The network's bench could not see coupling from the feedback node
+---------------------------------------------------------------------
+
+Seen
+   ``signoff sim signoff/capnet.toml capnet_ratio`` printed Cfb 401.99 fF and
+   Cin/Cfb 99.951 a side with the shelf of failure 40 in place, and the
+   channel model took that ratio.
+
+Cause
+   The bench held FBP and FBN at AC ground, so every path from them to the
+   summing node counted as capacitance to ground.
+
+Fix
+   FBP and FBN follow OUTP and OUTN at the followers' gain, the outputs are
+   driven as a differential pair, and the bench prints the capacitive part
+   of the output current less one Cfb unit of the kit's model at 1, 10 and
+   100 Hz, with rows of 2 fF either way. Cin/Cfb is read from the same
+   output current at 10 Hz, so the channel model follows any shelf left.
+
+42. The quiet node's resistors broke Rppd.a at their bends
+----------------------------------------------------------
+
+Seen
+   The kit's DRC gave 20 Rppd.a and Rppd.e errors at the upper bends of one
+   rppd snake, and one LU.d1 on its ring.
+
+Cause
+   The finger length, 38.024 um, lay off the 5 nm grid. The second
+   resistor was told apart from the first by a ring without its upper
+   contacts, which left 40 um of substrate tie without a contact.
+
+Fix
+   XRQP is 20 fingers of 38.02 um and XRQN 18 fingers of 42.31 um, each with
+   its whole ring. DRC finds nothing and LVS matches.
+
 Layout
 ------
 

@@ -150,7 +150,8 @@ proc model_bench::run {} {
 
     # Blocks. Every parameter of the model comes from a bench of one block
     # at this corner; the macro's ac and noise benches are run only to be
-    # compared with the model.
+    # compared with the model. capnet_ratio drives FBP and FBN with the
+    # outputs, so its Cin/Cfb at 10 Hz carries the coupling across Cfb.
     set capnet_log [simulate capnet_ratio \
         [transistor_deck $root capnet_ratio $header $netlist {
             "alter @VCTN[acmag] = 0"
