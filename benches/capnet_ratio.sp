@@ -12,9 +12,11 @@ capnet_ratio: Cin/Cfb, Ctest/Cfb and the coupling across Cfb of each side
 * in the macro, and the outputs are driven as a differential pair, so the
 * output current counts every path from OUTP, FBP and the other side to the
 * summing node. Its capacitive part less one Cfb unit of the kit's model is
-* the coupling across Cfb. The followers' gain was read as
-* (FBP - FBN) / (OUTP - OUTN) from 1 Hz to 1 kHz in benches/ac.sp with this
-* network: 0.46 at tt, 0.46 at ss_cold and 0.40 at ff_hot.
+* the coupling across Cfb; it holds the unit's own top-plate fringe, which
+* the extraction gives every unit (1.6 to 1.8 fF, so 1.8 fF of OUTP to XP
+* here). The followers' gain, (FBP - FBN) / (OUTP - OUTN) from 1 Hz to
+* 1 kHz on a copy of benches/ac.sp with this network, is 0.46 at tt, 0.46
+* at ss_cold and 0.40 at ff_hot.
 
 .param follower = 0.46
 
