@@ -758,6 +758,26 @@ Fix
    XRQP is 20 fingers of 38.02 um and XRQN 18 fingers of 42.31 um, each with
    its whole ring. DRC finds nothing and LVS matches.
 
+43. The ECG bench stopped in its supply ramp with the quiet node
+---------------------------------------------------------------
+
+Seen
+   ``signoff sim signoff/timbre.toml ecg --corner tt`` stopped with
+   "Timestep too small" at 0.14 ms of the 1 ms supply ramp ("trouble with
+   node vdd") once the network had its quiet node; the same deck with the
+   earlier network's extracted netlist gave 39.809 dB.
+
+Cause
+   Not analysed. It is the step-control stall at low supply that the ecg
+   bench meets at other corners too: its tran line allows 0.5 ms steps
+   across the ramp.
+
+Fix
+   None in the network. A copy of the deck with a 10 us maximum step runs
+   with the quiet node at tt (39.929 dB, settle 0.00085 mV, 6.6 min of
+   CPU); short steps through power-up in the benches that ramp the supply
+   cover it.
+
 Layout
 ------
 
