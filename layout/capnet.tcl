@@ -314,10 +314,11 @@ for {set row -1} {$row < 15} {incr row} {
 # from the centre, and its gate bars on Metal2 run above and below the
 # channel.
 #
-# Metal3 lines beside the column: FBP at the far left, clear of PRP2, and
-# PRP1 and XP on the right. SETTLE runs down the far left from one switch
-# to the other. FBCM runs on Metal4 down the right, between the column and
-# the array, from one group's rings to the other's.
+# Metal3 lines beside the column: PRP2 on the left, FBP outermost, 6.5 um
+# from PRP2 and beyond the SETTLE line, and PRP1 and XP on the right.
+# SETTLE runs down the left from one switch to the other. FBCM runs on
+# Metal4 down the right, between the column and the array, from one
+# group's rings to the other's.
 
 set group_x     -14.0
 set line_prp2   -21.0
