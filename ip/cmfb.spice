@@ -16,10 +16,10 @@ XMTA1  SA1    IB_CMFB VDD   VDD  sg13_lv_pmos w=6u   l=6u  ng=1
 XMTA2  SA2    IB_CMFB VDD   VDD  sg13_lv_pmos w=6u   l=6u  ng=1
 XMTB1  SB1    IB_CMFB VDD   VDD  sg13_lv_pmos w=6u   l=6u  ng=1
 XMTB2  SB2    IB_CMFB VDD   VDD  sg13_lv_pmos w=6u   l=6u  ng=1
-* 0.25 uA into the follower-sink diode. XMCB stacked on it biases the REF
-* copy's cascode, at XMSC's current density so that SC sits at NK.
+* 0.25 uA into the follower-sink diode. XMCB stacked on it biases the
+* cascodes of the REF diode and of its copy, at their current density.
 XMPK   VB     IB_CMFB VDD   VDD  sg13_lv_pmos w=3u   l=6u  ng=1
-XMCB   VB     VB     NK    VSS  sg13_lv_nmos w=1u   l=1u  ng=1
+XMCB   VB     VB     NK    VSS  sg13_lv_nmos w=1u   l=4u  ng=1
 XMKD   NK     NK     VSS   VSS  sg13_lv_nmos w=1u   l=4u  ng=1
 
 *------------------------------------------------------------------------------
@@ -64,48 +64,21 @@ XRB    SB1    SB2    VSS    rppd w=0.5u l=770u
 * Output
 *------------------------------------------------------------------------------
 * REF carries 1 uA at balance, 0 with both outputs low, 2 uA with both high.
-* Its noise reaches only the CM, so the REF mirrors are short self-cascodes:
-* fast, and the copies hold their ratio with drains near 0.8 V.
-XMR1   REF    REF    SR    VSS  sg13_lv_nmos w=4u   l=4u  ng=1
+* Its noise reaches only the CM, so the REF mirrors are short self-cascodes.
+* The REF diode and its copy into VCMFB stand under matched cascodes from VB,
+* so the copy's drains sit where the diode's do at every corner.
+XMRC   REF    VB     SRC   VSS  sg13_lv_nmos w=4u   l=4u  ng=1
+XMR1   SRC    REF    SR    VSS  sg13_lv_nmos w=4u   l=4u  ng=1
 XMR2   SR     REF    VSS   VSS  sg13_lv_nmos w=1u   l=4u  ng=1
 XMY1   DUM    DUM    SY    VSS  sg13_lv_nmos w=4u   l=4u  ng=1
 XMY2   SY     DUM    VSS   VSS  sg13_lv_nmos w=1u   l=4u  ng=1
 
 * VCMFB is a PMOS diode carrying the REF copy, so the OTA's control tail
 * (four times its width, with the same 8/6 um finger) rises with the output CM.
-* The copy is cascoded: uncascoded, its drain at VCMFB moved its ratio from
-* 1.4% at ss_cold to 3.9% at ff_hot. Its foot is 5% wider than REF's and
-* its head 4%, because the OTA's loads and fixed tail leave the control
-* tail 1.6 to 5.3% above four times the bias at balance.
-XMSC   VCMFB  VB     SC    VSS  sg13_lv_nmos w=4u   l=1u  ng=1
-XMS1   SC     REF    SS    VSS  sg13_lv_nmos w=4.16u l=4u ng=1
-XMS2   SS     REF    VSS   VSS  sg13_lv_nmos w=1.05u l=4u ng=1
+XMSC   VCMFB  VB     SC    VSS  sg13_lv_nmos w=4u   l=4u  ng=1
+XMS1   SC     REF    SS    VSS  sg13_lv_nmos w=4u   l=4u  ng=1
+XMS2   SS     REF    VSS   VSS  sg13_lv_nmos w=1u   l=4u  ng=1
 XMD    VCMFB  VCMFB  VDD   VDD  sg13_lv_pmos w=24u  l=6u  ng=3
-
-* Supply and corner trim of the balance. The OTA's control tail must carry
-* less of the loads' current where the fixed tail's VSD is large (high VDD,
-* fast, hot) and more where it is small. This 0.3/160 um stack, gated from
-* VCM, feeds VCMFB about 0.4% of the bias at ss_cold and 2% at ff_hot,
-* which XMD then does not carry. With it and the copy above, the output CM
-* rests 1.7, 2.8 and 12.2 mV from VCM at ss_cold, tt and ff_hot with the
-* OTA's 2 um second stage (4.8, 1.7 and 5.3 mV with the 4 um one), against
-* 13.1, 2.3 and 13.8 mV before.
-XMI1   SI1    VCM    VDD   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
-XMI2   SI2    VCM    SI1   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
-XMI3   SI3    VCM    SI2   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
-XMI4   SI4    VCM    SI3   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
-XMI5   SI5    VCM    SI4   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
-XMI6   SI6    VCM    SI5   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
-XMI7   SI7    VCM    SI6   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
-XMI8   SI8    VCM    SI7   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
-XMI9   SI9    VCM    SI8   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
-XMI10  SI10   VCM    SI9   VDD  sg13_lv_pmos w=0.3u l=10u ng=1
-XMI11  SI11   VCM    SI10  VDD  sg13_lv_pmos w=0.3u l=10u ng=1
-XMI12  SI12   VCM    SI11  VDD  sg13_lv_pmos w=0.3u l=10u ng=1
-XMI13  SI13   VCM    SI12  VDD  sg13_lv_pmos w=0.3u l=10u ng=1
-XMI14  SI14   VCM    SI13  VDD  sg13_lv_pmos w=0.3u l=10u ng=1
-XMI15  SI15   VCM    SI14  VDD  sg13_lv_pmos w=0.3u l=10u ng=1
-XMI16  VCMFB  VCM    SI15  VDD  sg13_lv_pmos w=0.3u l=10u ng=1
 
 *------------------------------------------------------------------------------
 * High-CM detector

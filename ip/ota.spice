@@ -17,17 +17,25 @@
 * control current the CM loop needs by 6% over the corners, 25 mV of output
 * CM; at 6 um it stays within 2%.
 XMPB   IB_OTA IB_OTA VDD   VDD  sg13_lv_pmos w=24u  l=6u  ng=3
-* 1 uA copy into the load-bias diode stack
-XMPL   NL     IB_OTA VDD   VDD  sg13_lv_pmos w=24u  l=6u  ng=3
+* 3 uA copy into the load-bias diode stack
+XMPL   NR     IB_OTA VDD   VDD  sg13_lv_pmos w=72u  l=6u  ng=9
+* Pair replica. XMPL's drain sits a pair VSG above the summing nodes' level,
+* as the tails' drains do, so the loads' copy and both tails err alike with
+* supply and corner and the control share stays a third of the loads. Gated
+* from FBP and FBN, which rest where XP and XN do; at the pair's current per
+* square, 1 um long to keep the gate load on FBP and FBN near 0.1 pF.
+XMLR1  NL     FBP    NR    NR   sg13_hv_pmos w=50u  l=1u  ng=5
+XMLR2  NL     FBN    NR    NR   sg13_hv_pmos w=50u  l=1u  ng=5
 * 1 uA copy into the follower-sink diode
 XMPF   NF     IB_OTA VDD   VDD  sg13_lv_pmos w=24u  l=6u  ng=3
 
-* load-bias diode, four 2 um fingers a device; the loads have 24 such
-* fingers, so each load sinks 6 uA by device count
-XMNL1  NL     NL     NL2   VSS  sg13_lv_nmos w=8u   l=10u ng=4
-XMNL2  NL2    NL     NL3   VSS  sg13_lv_nmos w=8u   l=10u ng=4
-XMNL3  NL3    NL     NL4   VSS  sg13_lv_nmos w=8u   l=10u ng=4
-XMNL4  NL4    NL     VSS   VSS  sg13_lv_nmos w=8u   l=10u ng=4
+* load-bias diode, twelve 2 um fingers a device; the loads have 24 such
+* fingers, so each load sinks 6 uA by device count. At 3 uA the loads' gate
+* tunnelling, near 14 nA at ff_hot, takes 0.4% of it rather than 1%.
+XMNL1  NL     NL     NL2   VSS  sg13_lv_nmos w=24u  l=10u ng=12
+XMNL2  NL2    NL     NL3   VSS  sg13_lv_nmos w=24u  l=10u ng=12
+XMNL3  NL3    NL     NL4   VSS  sg13_lv_nmos w=24u  l=10u ng=12
+XMNL4  NL4    NL     VSS   VSS  sg13_lv_nmos w=24u  l=10u ng=12
 
 * follower-sink diode, 1 uA; sinks take half its width
 XMNF   NF     NF     VSS   VSS  sg13_lv_nmos w=2u   l=4u  ng=1
@@ -95,9 +103,8 @@ XRZ2   ZP     OUTP   VSS    rppd w=0.5u l=100u
 *------------------------------------------------------------------------------
 * FBP, FBN sit near 0.4 V below the outputs at 0.5 uA: each follower is a
 * stack of two 1/8 um devices, 16 um in all, so that the summing nodes rest
-* near 0.1 V. That leaves the fixed tail 0.28 V at ss_cold, where 0.24 V
-* put the output CM 15 mV off VCM, and moves the summing nodes' leakage
-* balance (settle_mv) from 6.6 to 4.5 mV.
+* near 0.1 V. That leaves the tails 0.28 V at ss_cold and moves the
+* summing nodes' leakage balance (settle_mv) from 6.6 to 4.5 mV.
 XMS1A  VDD    OUTP   MS1   VSS  sg13_lv_nmos w=1u   l=8u  ng=1
 XMS1B  MS1    OUTP   FBP   VSS  sg13_lv_nmos w=1u   l=8u  ng=1
 XMS2A  VDD    OUTN   MS2   VSS  sg13_lv_nmos w=1u   l=8u  ng=1

@@ -40,7 +40,7 @@ proc ring_bridge {x1 x2 y} {
 
 set bottom_top 7.36
 set stack_y    [expr {$bottom_top + 0.8}]
-set order {OUTN VCM OUTP FSN FSR FSP REF DUM VPU VCMFB NK SC VB VDD SB2 SB1 SA2 SA1 IB_CMFB}
+set order {OUTN VCM OUTP FSN FSR FSP REF DUM VPU VCMFB NK SC SRC VB VDD SB2 SB1 SA2 SA1 IB_CMFB}
 foreach net $order index [lsearch -all $order *] {
     set track_y($net) [snap [expr {$stack_y + 1.0 + 0.6 * $index}]]
     set track_x($net) {}
@@ -140,12 +140,12 @@ foreach name {XMKP XMKR XMKN XMKD} drain {FSP FSR FSN NK} {
     set sink_x [expr {$sink_x + [row_width 1 4]}]
 }
 
-# XMCB: 1/1 um diode on NK; strip 0 and the gate are VB, strip 1 is NK
-device XMCB sg13_lv_nmos $sink_x 0 w 1 l 1 nf 1 viagate 0
-bottom_strip VB $sink_x 1 0 2.18
-bottom_gate VB $sink_x 1 0 2.18
-bottom_strip NK $sink_x 1 1 2.18
-set sink_x [expr {$sink_x + [row_width 1 1]}]
+# XMCB: 1/4 um diode on NK; strip 0 and the gate are VB, strip 1 is NK
+device XMCB sg13_lv_nmos $sink_x 0 w 1 l 4 nf 1 viagate 0
+bottom_strip VB $sink_x 4 0 2.18
+bottom_gate VB $sink_x 4 0 2.18
+bottom_strip NK $sink_x 4 1 2.18
+set sink_x [expr {$sink_x + [row_width 1 4]}]
 
 # self-cascodes: a 1/4 um foot under a 4/4 um head of the same gate. The
 # foot's strip 0 is VSS and its strip 1 meets the head's source above.
@@ -153,7 +153,8 @@ set cascode_x [expr {$sink_x + 0.6}]
 ring_bridge $sink_x $cascode_x 0
 foreach {head foot drain gate} {
     XMY1 XMY2 DUM   DUM
-    XMR1 XMR2 REF   REF
+    XMR1 XMR2 SRC   REF
+    XMS1 XMS2 SC    REF
     XMQ1 XMQ2 VPU   REF
 } {
     device $foot sg13_lv_nmos $cascode_x 0 w 1 l 4 nf 1 viagate 0
@@ -169,34 +170,17 @@ foreach {head foot drain gate} {
     set cascode_x [expr {$cascode_x + [row_width 1 4]}]
 }
 
-# XMS1 over XMS2 is wider than the REF diode, so its rings are taller and
-# it stands apart. Both heights are whole multiples of 10 nm: a cell whose
-# centre falls on the 5 nm half grid puts its ring contacts off those of
-# the cell it overlaps.
+# cascodes of the REF diode and of its copy, 4/4 um each, gate VB; strip 0
+# is the drain
 set x [expr {$cascode_x + 0.6}]
 ring_bridge $cascode_x $x 0
-set foot_top 2.23
-set head_top [expr {$foot_top + 4.16 + 1.18}]
-device XMS2 sg13_lv_nmos $x 0 w 1.05 l 4 nf 1 viagate 0
-device XMS1 sg13_lv_nmos $x $foot_top w 4.16 l 4 nf 1 viagate 0
-ring_tie [strip $x 4 0] $x [expr {$foot_top / 2.0}]
-vwire metal2 [strip $x 4 1] 1.5 2.95 0.2
-set gate_x [finger $x 4 0]
-via via1 $gate_x [expr {$foot_top - 0.37}] h v
-via via1 $gate_x [expr {$foot_top + 0.37}] h v
-vwire metal2 $gate_x [expr {$foot_top - 0.37}] [expr {$foot_top + 0.37}] 0.2
-bottom_strip SC $x 4 0 $head_top
-bottom_gate REF $x 4 0 $head_top
-set x [expr {$x + [row_width 1 4]}]
-
-# XMSC: 4/1 um cascode, VCMFB on strip 0 and SC on strip 1, gate VB
-set next [expr {$x + 0.6}]
-ring_bridge $x $next 0
-set x $next
-device XMSC sg13_lv_nmos $x 0 w 4 l 1 nf 1 viagate 0
-bottom_strip VCMFB $x 1 0 5.18
-bottom_strip SC $x 1 1 5.18
-bottom_gate VB $x 1 0 5.18
+foreach name {XMRC XMSC} drain {REF VCMFB} source {SRC SC} {
+    device $name sg13_lv_nmos $x 0 w 4 l 4 nf 1 viagate 0
+    bottom_strip $drain $x 4 0 5.18
+    bottom_strip $source $x 4 1 5.18
+    bottom_gate VB $x 4 0 5.18
+    set x [expr {$x + [row_width 1 4]}]
+}
 
 #------------------------------------------------------------------------------
 # PMOS row
@@ -374,58 +358,6 @@ foreach net $local_order {
 }
 
 #------------------------------------------------------------------------------
-# Trim stack
-#------------------------------------------------------------------------------
-# XMI1 to XMI16 are two rows of eight 0.3/10 um fingers in series, laid
-# over XMD and XMH under the resistors. Row A runs from VDD on strip 0 to
-# strip 8, where row B takes over and runs back to VCMFB on its strip 0,
-# which lies over XMD's VCMFB strip 1. The rings overlap the n-wells of XMD
-# and XMH, and a Metal1 bridge ties them to XMD's ring. The strips carry no
-# generator vias, whose Metal2 would fall below the minimum area, so each
-# gets a Metal1 patch.
-
-set trim_x [expr {[strip $pmos_x 6 1] - 0.51}]
-set trim_y [expr {$top_y + 9.18 + 0.7}]
-set row_b  [expr {$trim_y + 1.48}]
-device XMIA sg13_lv_pmos $trim_x $trim_y w 0.3 l 10 nf 8 viagate 0 conn_gates 1 viasrc 0 viadrn 0
-device XMIB sg13_lv_pmos $trim_x $row_b w 0.3 l 10 nf 8 viagate 0 conn_gates 1 viasrc 0 viadrn 0
-
-foreach y [list $trim_y $row_b] {
-    set yc [expr {$y + 0.74}]
-    for {set k 1} {$k < 8} {incr k} {
-        set x [strip $trim_x 10 $k]
-        rect metal1 [expr {$x - 0.3}] [expr {$yc - 0.105}] [expr {$x + 0.3}] [expr {$yc + 0.105}]
-    }
-    set x [strip $trim_x 10 8]
-    rect metal1 [expr {$x - 0.3}] [expr {$yc - 0.105}] [expr {$x + 0.15}] [expr {$yc + 0.105}]
-    via via1 $x $yc h v
-}
-set x [strip $trim_x 10 8]
-vwire metal2 $x [expr {$trim_y + 0.74}] [expr {$row_b + 0.74}] 0.2
-
-# VDD: strip 0 of row A to the ring, the ring to XMD's
-set x [strip $trim_x 10 0]
-rect metal1 $trim_x [expr {$trim_y + 0.635}] $x [expr {$trim_y + 0.845}]
-rect metal1 9.8 [expr {$top_y + 9.18}] 10.2 $trim_y
-
-# VCMFB: strip 0 of row B down onto XMD's strip 1
-set yc [expr {$row_b + 0.74}]
-rect metal1 [expr {$x - 0.15}] [expr {$yc - 0.105}] [expr {$x + 0.3}] [expr {$yc + 0.105}]
-via via1 $x $yc h v
-vwire metal2 $x $yc [expr {$top_y + 8.3}] 0.2
-
-# VCM: the gates of both rows, then Metal4 down to the track
-set gate_x [finger $trim_x 10 0]
-foreach y [list [expr {$trim_y + 0.37}] [expr {$trim_y + 1.11}] [expr {$row_b + 0.37}]] {
-    via via1 $gate_x $y h v
-}
-vwire metal2 $gate_x [expr {$trim_y + 0.37}] [expr {$row_b + 0.37}] 0.2
-stack $gate_x [expr {$trim_y + 0.37}] 1 3
-vwire metal4 $gate_x [expr {$trim_y + 0.37}] $track_y(VCM) 0.2
-via via3 $gate_x $track_y(VCM) h v
-reach VCM $gate_x
-
-#------------------------------------------------------------------------------
 # Degeneration resistors
 #------------------------------------------------------------------------------
 # 770/0.5 um each as 50 fingers, so both contacts lie at the bottom
@@ -437,7 +369,7 @@ reach VCM $gate_x
 # its own: a second rppd of the same parameters redraws the first one's
 # cell at the new place.
 
-set res_y [snap [expr {$top_y + 13.18 + 1.5}]]
+set res_y [snap [expr {$top_y + 9.18 + 1.5}]]
 set res_width [expr {49 * 0.98 + 1.62}]
 foreach name {XRA XRB} index {0 1} first {SA1 SB1} second {SA2 SB2} left {1 0} {
     set x [expr {$index * $res_width}]

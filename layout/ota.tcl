@@ -184,24 +184,25 @@ for {set r 0} {$r < 8} {incr r} {
 #------------------------------------------------------------------------------
 # First-stage loads and load-bias diode
 #------------------------------------------------------------------------------
-# 26 rows of eight 2/10 um fingers under one gate net (NL). A load row holds
+# 30 rows of eight 2/10 um fingers under one gate net (NL). A load row holds
 # one finger of each of XM3A..D and XM4A..D as the stacks D1-S3A-S3B-S3C-VSS
 # and VSS-S4C-S4B-S4A-D2, and the next row the mirror image, so each stack
-# device gets 24 fingers and XM3x and XM4x share a centroid. The two bottom rows
-# are the diode stack XMNL1..4 (NL-NL2-NL3-NL4-VSS and back), four fingers a
-# device. Each strip of a load row joins a Metal2 line 0.6 um to its left
+# device gets 24 fingers and XM3x and XM4x share a centroid. The six bottom
+# rows are the diode stack XMNL1..4 (NL-NL2-NL3-NL4-VSS and back), twelve
+# fingers a device. Each strip of a load row joins a Metal2 line 0.6 um to its left
 # (even rows) or right (odd rows); the lines end on the top channel.
 
 set load_x     104.0
-set load_y     4.0
+set load_y     -8.72
 set load_pitch 3.18
-set load_rows  26
+set load_rows  30
+set diode_rows 6
 set load_even  {D1 S3A S3B S3C VSS S4C S4B S4A D2}
 set load_odd   [lreverse $load_even]
 set diode_row  {NL NL2 NL3 NL4 VSS NL4 NL3 NL2 NL}
 
 for {set r 0} {$r < $load_rows} {incr r} {
-    # 2/10 um fingers as in the schematic (loads ng = 24, diode ng = 4); the
+    # 2/10 um fingers as in the schematic (loads ng = 24, diode ng = 12); the
     # diode uses the load's own finger, so that NL copies the loads
     device XLOAD$r sg13_lv_nmos $load_x [expr {$load_y + $r * $load_pitch}] \
         w 2 l 10 nf 8 guard 1 viagate 0 conn_gates 1
@@ -216,21 +217,21 @@ track top S4B 90.6
 track top S4C 91.2
 track top D1  91.8
 track top D2  92.4
-track bottom NL4 1.2
-track bottom NL3 1.8
-track bottom NL2 2.4
-track bottom NL  3.0
+track bottom NL4 [expr {$load_y - 2.8}]
+track bottom NL3 [expr {$load_y - 2.2}]
+track bottom NL2 [expr {$load_y - 1.6}]
+track bottom NL  [expr {$load_y - 1.0}]
 
 # diode rows: strips straight down to the bottom channel
-set diode_top [expr {$load_y + $load_pitch + 1.59 + 0.97}]
+set diode_top [expr {$load_y + ($diode_rows - 1) * $load_pitch + 1.59 + 0.97}]
 for {set k 0} {$k <= 8} {incr k} {
     set net [lindex $diode_row $k]
     if {$net ne "VSS"} { column bottom $net [strip $load_x 10 $k] $diode_top }
 }
 
 # load rows: jogs to the lines
-set line_bottom [expr {$load_y + 2 * $load_pitch + 1.59 - 0.15}]
-for {set r 2} {$r < $load_rows} {incr r} {
+set line_bottom [expr {$load_y + $diode_rows * $load_pitch + 1.59 - 0.15}]
+for {set r $diode_rows} {$r < $load_rows} {incr r} {
     set yc [expr {$load_y + $r * $load_pitch + 1.59}]
     set side [expr {$r % 2 ? 0.6 : -0.6}]
     for {set k 0} {$k <= 8} {incr k} {
@@ -251,16 +252,19 @@ for {set k 0} {$k <= 8} {incr k} {
 # VSS strip column, tied to every ring
 set vss_x [strip $load_x 10 4]
 set load_top [expr {$load_y + $load_rows * $load_pitch}]
-vwire metal2 $vss_x 0.4 $load_top 0.2
+vwire metal2 $vss_x $load_y $load_top 0.2
 via via2 $vss_x 0.4 v h
 for {set j 0} {$j <= $load_rows} {incr j} {
     via via1 $vss_x [expr {$load_y + $j * $load_pitch}] h v
 }
+# the rail's via and the ring tie of row 3 lie 0.42 um apart: one pad for
+# both, so that no Metal2 notch is left between them (M2.b)
+patch metal2 $vss_x 0.61 0.105 0.37
 
 # gate column, on both gate bars of every row
 set gate_x [expr {[strip $load_x 10 0] + 5.19}]
-vwire metal2 $gate_x 3.0 87.6 0.2
-via via2 $gate_x 3.0 v h
+vwire metal2 $gate_x $track_y(bottom,NL) 87.6 0.2
+via via2 $gate_x $track_y(bottom,NL) v h
 via via2 $gate_x 87.6 v h
 reach bottom NL $gate_x
 reach top NL $gate_x
@@ -282,7 +286,8 @@ reach top D2 $line(D2)
 # Two rows of 8/6 um fingers under IB_OTA above the second stage: every copy
 # of the reference diode shares its gate and VDD strips. Two-finger groups
 # take one drain strip each. A three-finger device needs a row end, so the
-# lower row holds XMPB and XMPF at its ends and the upper row holds XMPL.
+# lower row holds XMPB and XMPF at its ends and the upper row holds XMPL,
+# three fingers at its left end and six at its right.
 # XMT, XM8 and XM9 have 6, 3 and 3 groups in each row, and the upper row
 # repeats the lower one's groups in reverse, so the three share the centroid
 # of the two rows.
@@ -304,8 +309,9 @@ array set drain_net {XM8 OUTN XM9 OUTP XMT TAIL}
 set lower_strips {IB_OTA VDD IB_OTA VDD}
 foreach name $mirror_order { lappend lower_strips $drain_net($name) VDD }
 lappend lower_strips NF VDD NF
-set upper_strips {NL VDD NL VDD}
+set upper_strips {NR VDD NR VDD}
 foreach name [lreverse $mirror_order] { lappend upper_strips $drain_net($name) VDD }
+lappend upper_strips NR VDD NR VDD NR VDD
 
 track band OUTN   108.4
 track band OUTP   109.0
@@ -322,7 +328,7 @@ track band VDD    115.0
 track upper OUTN  118.2
 track upper OUTP  118.8
 track upper TAIL  119.4
-track upper NL    120.0
+track upper NR    120.0
 track upper VDD   120.6
 set vdd_y 94.9
 
@@ -377,7 +383,7 @@ foreach net $upper_strips k [lsearch -all $upper_strips *] {
 }
 
 # upper tracks down to the band
-foreach net {OUTN OUTP TAIL NL VDD} x {20.4 21.4 22.4 23.4 24.4} {
+foreach net {OUTN OUTP TAIL VDD} x {20.4 21.4 22.4 24.4} {
     vwire metal4 $x [expr {$track_y(band,$net) - 0.2}] [expr {$track_y(upper,$net) + 0.2}] 0.4
     via via3 $x $track_y(band,$net) h v
     via via3 $x $track_y(upper,$net) h v
@@ -422,6 +428,29 @@ set tap [expr {[strip $pullup_x 1 0] + 0.69}]
 via via1 $tap [expr {$yc + 1.22}] h v
 column band VPU $tap [expr {$yc + 1.22}]
 port_at VPU metal3 $tap $track_y(band,VPU)
+
+# XMLR1 and XMLR2 right of the upper row, five 10/1 um thick-oxide fingers
+# each in an n-well on NR, 3 um apart for NW.b1: drains on the even strips
+# down to the band's NL track, sources on the odd strips onto the upper NR
+# track, gates from the bottom bar down to FBP or FBN
+set replica_x [expr {$mirror_x + [row_width [expr {[llength $upper_strips] - 1}] 6] + 3.0}]
+set yc [expr {$upper_y + 5.59}]
+foreach name {XMLR1 XMLR2} gate_net {FBP FBN} {
+    device $name sg13_hv_pmos $replica_x $upper_y w 10 l 1 nf 5 guard 1 viagate 0 conn_gates 1
+    for {set k 0} {$k <= 5} {incr k} {
+        set x [strip $replica_x 1 $k]
+        if {$k % 2} {
+            strip_via upper NR $x
+        } else {
+            column band NL $x [expr {$yc - 4.97}]
+        }
+    }
+    ring_tie [strip $replica_x 1 5] [expr {$replica_x + [row_width 5 1]}] $yc
+    set tap [expr {[strip $replica_x 1 0] + 0.69}]
+    via via1 $tap [expr {$upper_y + 0.37}] h v
+    column band $gate_net $tap [expr {$upper_y + 0.37}]
+    set replica_x [expr {$replica_x + [row_width 5 1] + 3.0}]
+}
 
 # TAIL and NL between the blocks
 vwire metal4 $line(TAIL) $pair_top [expr {$track_y(band,TAIL) + 0.2}] 0.4
