@@ -677,6 +677,105 @@ Cause
 Fix
    None yet; the row stays on signoff/pending.
 
+50. The control tail's share moved with supply and corner
+--------------------------------------------------------
+
+Seen
+   With the VCM-gated 0.3/160 um PMOS stack taken out of the CMFB and its
+   REF copy set back to 1:1, cm_rest on the schematics was 9.1 mV at tt,
+   16.3 mV at ss_cold and 1.9 mV at ff_hot (output CM above VCM at tt and
+   ss_cold, below at ff_hot; ``signoff sim signoff/timbre.toml ac --corner
+   C --schematic``). The stack had held those corners by feeding VCMFB a
+   current that followed VDD - VCM - abs(VTp).
+
+Cause
+   The control tail carries the loads' current less the fixed tail's, a
+   third of the loads, so it takes up three times the difference of their
+   copy errors. The fixed tail's drain sits at TAIL, 0.28 V below VDD at
+   ss_cold and 0.69 V at ff_hot, while the load-bias copy XMPL had its
+   drain on NL, a 4-device NMOS diode stack. The control current needed at
+   balance ran from 4.2% above four times the bias at ss_cold to 0.2% below
+   at ff_hot.
+
+Fix
+   XMPL feeds the diode stack through a replica of the input pair (XMLR1,
+   XMLR2, thick oxide, gated from FBP and FBN, which rest where XP and XN
+   do), so its drain sits at the tails' level and the loads' copy errs as
+   the tails do. XMPL then matched XMT to 0.05% at tt, ss_cold and ff_hot, and
+   cm_rest became 1.9, 5.1 and 6.4 mV at tt, ss_cold and ff_hot.
+
+51. Gate tunnelling on the load bias at ff_hot
+----------------------------------------------
+
+Seen
+   Once the CMFB's REF copy was cascoded (failure 52), cm_rest on the
+   schematics was 0.9 mV at tt, 3.1 mV at ss_cold and 13.5 mV at ff_hot,
+   the output CM below VCM.
+
+Cause
+   The thin-oxide gates of the load stacks and of the diode stack, 4,160
+   um2 on NL, draw 12.6 nA at ff_hot out of the 1.3 uA that XMPL feeds the
+   diode (0.24% at tt, 0.06% at ss_cold), so the loads sank 1% less than
+   their copy and the control tail 3% less than four times the REF copy.
+
+Fix
+   The load bias is 3 uA: XMPL has nine fingers and the diode stack twelve
+   a device, the same finger, so the tunnelling takes 0.4% of it. This adds
+   2 uA to the supply (35.2 uA at tt). cm_rest on the schematics is then
+   0.8, 4.0 and 7.2 mV at tt, ss_cold and ff_hot. The thick-oxide loads
+   that would draw no gate current were not tried, since their flicker
+   noise and headroom would need the noise budget redone.
+
+52. The CMFB's REF copy ran off its diode's drain voltage
+---------------------------------------------------------
+
+Seen
+   With the 1:1 REF copy and the pair replica of failure 50, the copy into
+   VCMFB carried 0.7 to 1.4% less than REF over the corners.
+
+Cause
+   The copy's cascode XMSC held its drain (SC) near NK, 0.1 V below the REF
+   diode's own drain, which sits at its gate. The copy had been made 4 to
+   5% wider than REF to take this up together with the OTA's error.
+
+Fix
+   The REF diode stands under a cascode of its own (XMRC) from the same VB,
+   equal to XMSC, so the copy's drains sit where the diode's do. Both are
+   4/4 um, and XMCB is 1/4 um at their current density. The copy is within
+   0.1% of REF at tt and ss_cold and 0.7% high at ff_hot. Attempts: 4/1 um
+   cascodes gave a copy 0.8% high at ff_hot and cm_rest 14.2 mV there; a
+   wider XMCB (4/4 um), which lowered VB by 76 to 83 mV, took the self-cascodes
+   out of saturation and gave a copy 2.5% high and 13.7 mV at ff_hot.
+
+53. The output CM at full swing at the skewed hot crossings
+-----------------------------------------------------------
+
+Seen
+   cm_dev_mv of cm5mv.sp was 55.4 mV at sf, 1.08 V, 70 C with fast
+   resistors and slow capacitors and 35.4 mV at sf, 1.32 V, 70 C with slow
+   resistors and fast capacitors (limit 30 mV). With the changes of
+   failures 50 to 52 it is 36.1 and 24.9 mV on the extracted blocks
+   (``signoff sim studies/timbre_crossings.toml cm5mv --corner
+   sf_lo_hot_rbcs_cwcs``; the second crossing is not in the study and was
+   run from a scratch configuration that adds it).
+
+Cause
+   At each output's low peak its follower's feedback node meets ground
+   (FBN 3 mV with OUTN at 0.19 V, on the schematics), so that side loses
+   its feedback and swings 0.31 V below VCM while the other swings 0.23 V
+   above. The sense pair on the low side is then past its +-0.2 V linear
+   range and the DDA reads the pair of outputs as balanced: VCMFB stays
+   within 0.3 mV over the whole cycle while the output CM falls 37 mV. On
+   its own, with the outputs 0.24 V either side of VCM, the CMFB errs by
+   only 6 to 7 mV at these crossings.
+
+Fix
+   None yet; the first crossing still misses. A wider linear range at the
+   same CM transconductance needs twice the DDA's tail current, which
+   leaves the tails no headroom with an output 0.25 V above VCM at 1.08 V,
+   and more degeneration halves the CM transconductance, which would
+   double cm_rest.
+
 Layout
 ------
 

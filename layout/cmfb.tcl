@@ -38,7 +38,7 @@ proc ring_bridge {x1 x2 y} {
 # resistors use have the top tracks, so the resistors' Metal4 drops end
 # above every Metal4 riser of the NMOS row.
 
-set bottom_top 7.36
+set bottom_top 10.18
 set stack_y    [expr {$bottom_top + 0.8}]
 set order {OUTN VCM OUTP FSN FSR FSP REF DUM VPU VCMFB NK SC SRC VB VDD SB2 SB1 SA2 SA1 IB_CMFB}
 foreach net $order index [lsearch -all $order *] {
@@ -147,27 +147,43 @@ bottom_gate VB $sink_x 4 0 2.18
 bottom_strip NK $sink_x 4 1 2.18
 set sink_x [expr {$sink_x + [row_width 1 4]}]
 
-# self-cascodes: a 1/4 um foot under a 4/4 um head of the same gate. The
-# foot's strip 0 is VSS and its strip 1 meets the head's source above.
+# self-cascodes: a 2.5/10 um foot under a 4/4 um head of the same gate, the
+# head in a ring of its own 1.32 um above the foot's and strapped to it on
+# Metal1. The foot's strip 0 is VSS; its strip 1 (SR) and its gate jog on
+# Metal2 across the gap to the head's strip 1 and bottom gate contact.
 set cascode_x [expr {$sink_x + 0.6}]
 ring_bridge $sink_x $cascode_x 0
+set head_y 5.0
 foreach {head foot drain gate} {
     XMY1 XMY2 DUM   DUM
     XMR1 XMR2 SRC   REF
     XMS1 XMS2 SC    REF
     XMQ1 XMQ2 VPU   REF
 } {
-    device $foot sg13_lv_nmos $cascode_x 0 w 1 l 4 nf 1 viagate 0
-    device $head sg13_lv_nmos $cascode_x 2.18 w 4 l 4 nf 1 viagate 0
-    ring_tie [strip $cascode_x 4 0] $cascode_x 1.09
-    vwire metal2 [strip $cascode_x 4 1] 1.46 2.9 0.2
-    set x [finger $cascode_x 4 0]
-    via via1 $x 1.81 h v
-    via via1 $x 2.55 h v
-    vwire metal2 $x 1.81 2.55 0.2
+    device $foot sg13_lv_nmos $cascode_x 0 w 2.5 l 10 nf 1 viagate 0
+    device $head sg13_lv_nmos $cascode_x $head_y w 4 l 4 nf 1 viagate 0
+    ring_tie [strip $cascode_x 10 0] $cascode_x 1.84
+    rect metal1 [expr {$cascode_x - 0.08}] 3.6 [expr {$cascode_x + 0.08}] [expr {$head_y + 0.08}]
+
+    # source of the head
+    set low [strip $cascode_x 10 1]
+    set high [strip $cascode_x 4 1]
+    vwire metal2 $low 2.96 4.55 0.2
+    hwire metal2 $high $low 4.45 0.2
+    vwire metal2 $high 4.35 [expr {$head_y + 0.72}] 0.2
+
+    # gate
+    set low [finger $cascode_x 10 0]
+    set high [finger $cascode_x 4 0]
+    via via1 $low 3.31 h v
+    via via1 $high [expr {$head_y + 0.37}] h v
+    vwire metal2 $low 3.31 4.05 0.2
+    hwire metal2 $high $low 3.95 0.2
+    vwire metal2 $high 3.85 [expr {$head_y + 0.37}] 0.2
+
     bottom_strip $drain $cascode_x 4 0 $bottom_top
     bottom_gate $gate $cascode_x 4 0 $bottom_top
-    set cascode_x [expr {$cascode_x + [row_width 1 4]}]
+    set cascode_x [expr {$cascode_x + [row_width 1 10]}]
 }
 
 # cascodes of the REF diode and of its copy, 4/4 um each, gate VB; strip 0
