@@ -678,7 +678,7 @@ Fix
    None yet; the row stays on signoff/pending.
 
 50. The control tail's share moved with supply and corner
---------------------------------------------------------
+---------------------------------------------------------
 
 Seen
    With the VCM-gated 0.3/160 um PMOS stack taken out of the CMFB and its
@@ -775,6 +775,50 @@ Fix
    leaves the tails no headroom with an output 0.25 V above VCM at 1.08 V,
    and more degeneration halves the CM transconductance, which would
    double cm_rest.
+
+54. The REF copy's mismatch set the output CM's spread
+------------------------------------------------------
+
+Seen
+   Failure 32: cm_rest_mc reached 19.8 mV. On the structure of failures 50
+   to 52, 30 samples of the ac bench on the schematics (``signoff sim
+   signoff/timbre.toml ac --corner tt --samples 30 --seed 1 --schematic``,
+   with the OTA's and CMFB's copy ratios printed in a copy of the bench) put
+   the output CM 9.0 mV a sigma from VCM, 25.5 mV at worst.
+
+Cause
+   A fit of the output CM to the copy ratios of the samples explains 97% of
+   its spread. Most of it is the CMFB's copy of REF into VCMFB, 2.7% a
+   sigma from the 1/4 um feet of its self-cascodes, near 3.7 mV of output
+   CM for each percent. The OTA's copies (XMT, XMTC, XMPL, the loads) and
+   the reference's two outputs add 0.2 to 0.5% each.
+
+Fix
+   The REF mirrors (XMR, XMS, XMY, XMQ) have 2.5/10 um feet under 4/4 um
+   heads. On the schematics the output CM is then 5.4 mV a sigma and 10.8
+   mV at worst; on the extracted blocks cm_rest_mc reads 0.15 to 11.4 mV
+   (sample 20) and cmrr at least 72.4 dB (``signoff sim
+   signoff/timbre.toml cmrr --corner tt --samples 30``), and pm_cm is 51.6
+   deg at ff_hot.
+
+Attempts
+   Each on the schematics over the same 30 samples (sigma and worst of the
+   output CM):
+
+   ======================================================= ======= =======
+   change                                                   sigma   worst
+   ======================================================= ======= =======
+   none, 1/4 um feet under 4/4 um heads                     9.0 mV  25.5 mV
+   2.5/10 um feet under 10/10 um heads                      5.4 mV  12.2 mV
+   the same, with 10/10 um cascodes and a 2.5/10 um XMCB    5.4 mV  12.2 mV
+   feet and heads each two devices in series                4.8 mV  13.2 mV
+   2.5/10 um feet under 4/4 um heads (kept)                 5.4 mV  10.8 mV
+   ======================================================= ======= =======
+
+   The 10/10 um heads put 375 um2 of gate on REF, and pm_cm fell to 39.7
+   deg at ff_hot on the extracted blocks (limit 45). The series devices
+   halved the copy's spread to 0.5%, but what is left comes from the OTA's
+   copies, and the output CM at ff_hot moved to 9.4 mV.
 
 Layout
 ------
