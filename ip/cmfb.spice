@@ -16,10 +16,17 @@ XMTA1  SA1    IB_CMFB VDD   VDD  sg13_lv_pmos w=6u   l=6u  ng=1
 XMTA2  SA2    IB_CMFB VDD   VDD  sg13_lv_pmos w=6u   l=6u  ng=1
 XMTB1  SB1    IB_CMFB VDD   VDD  sg13_lv_pmos w=6u   l=6u  ng=1
 XMTB2  SB2    IB_CMFB VDD   VDD  sg13_lv_pmos w=6u   l=6u  ng=1
-* 0.25 uA into the follower-sink diode. XMCB stacked on it biases the
-* cascodes of the REF diode and of its copy, at their current density.
+* Bias of the REF copy's cascode, 0.25 uA: XMCB at the cascode's current
+* density, stacked on a quarter-width replica of the REF diode (NQ), so that
+* the copy's drain sits at REF's level at every corner. A cascode on the REF
+* diode itself did the same, but the loop bench then found no operating
+* point at fs, 1.08 V, 0 C with fast passives.
 XMPK   VB     IB_CMFB VDD   VDD  sg13_lv_pmos w=3u   l=6u  ng=1
-XMCB   VB     VB     NK    VSS  sg13_lv_nmos w=1u   l=4u  ng=1
+XMCB   VB     VB     NQ    VSS  sg13_lv_nmos w=1u   l=4u  ng=1
+XMQH   NQ     NQ     SQR   VSS  sg13_lv_nmos w=1u   l=4u  ng=1
+XMQF   SQR    NQ     VSS   VSS  sg13_lv_nmos w=0.62u l=10u ng=1
+* 0.25 uA into the follower-sink diode
+XMPN   NK     IB_CMFB VDD   VDD  sg13_lv_pmos w=3u   l=6u  ng=1
 XMKD   NK     NK     VSS   VSS  sg13_lv_nmos w=1u   l=4u  ng=1
 
 *------------------------------------------------------------------------------
@@ -64,13 +71,10 @@ XRB    SB1    SB2    VSS    rppd w=0.5u l=770u
 * Output
 *------------------------------------------------------------------------------
 * REF carries 1 uA at balance, 0 with both outputs low, 2 uA with both high.
-* The REF mirrors are self-cascodes of 2.5/10 um feet under 10/10 um heads:
+* The REF mirrors are self-cascodes of 2.5/10 um feet under 4/4 um heads:
 * the copy into VCMFB sets the output CM at rest over mismatch, and with
 * 1/4 um feet it spread 2.7% a sigma, 9 mV of output CM.
-* The REF diode and its copy into VCMFB stand under matched cascodes from VB,
-* so the copy's drains sit where the diode's do at every corner.
-XMRC   REF    VB     SRC   VSS  sg13_lv_nmos w=4u   l=4u  ng=1
-XMR1   SRC    REF    SR    VSS  sg13_lv_nmos w=4u   l=4u  ng=1
+XMR1   REF    REF    SR    VSS  sg13_lv_nmos w=4u   l=4u  ng=1
 XMR2   SR     REF    VSS   VSS  sg13_lv_nmos w=2.5u l=10u ng=1
 XMY1   DUM    DUM    SY    VSS  sg13_lv_nmos w=4u   l=4u  ng=1
 XMY2   SY     DUM    VSS   VSS  sg13_lv_nmos w=2.5u l=10u ng=1

@@ -40,7 +40,7 @@ proc ring_bridge {x1 x2 y} {
 
 set bottom_top 10.18
 set stack_y    [expr {$bottom_top + 0.8}]
-set order {OUTN VCM OUTP FSN FSR FSP REF DUM VPU VCMFB NK SC SRC VB VDD SB2 SB1 SA2 SA1 IB_CMFB}
+set order {OUTN VCM OUTP FSN FSR FSP REF DUM VPU VCMFB NK SC NQ SQR VB VDD SB2 SB1 SA2 SA1 IB_CMFB}
 foreach net $order index [lsearch -all $order *] {
     set track_y($net) [snap [expr {$stack_y + 1.0 + 0.6 * $index}]]
     set track_x($net) {}
@@ -140,12 +140,26 @@ foreach name {XMKP XMKR XMKN XMKD} drain {FSP FSR FSN NK} {
     set sink_x [expr {$sink_x + [row_width 1 4]}]
 }
 
-# XMCB: 1/4 um diode on NK; strip 0 and the gate are VB, strip 1 is NK
-device XMCB sg13_lv_nmos $sink_x 0 w 1 l 4 nf 1 viagate 0
-bottom_strip VB $sink_x 4 0 2.18
-bottom_gate VB $sink_x 4 0 2.18
-bottom_strip NK $sink_x 4 1 2.18
-set sink_x [expr {$sink_x + [row_width 1 4]}]
+# XMCB and XMQH: 1/4 um diodes, VB on NQ and NQ on SQR
+foreach name {XMCB XMQH} drain {VB NQ} source {NQ SQR} {
+    device $name sg13_lv_nmos $sink_x 0 w 1 l 4 nf 1 viagate 0
+    bottom_strip $drain $sink_x 4 0 2.18
+    bottom_gate $drain $sink_x 4 0 2.18
+    bottom_strip $source $sink_x 4 1 2.18
+    set sink_x [expr {$sink_x + [row_width 1 4]}]
+}
+
+# XMQF: 0.62/10 um, SQR on strip 0 and VSS on strip 1, gate NQ
+set next [expr {$sink_x + 0.6}]
+ring_bridge $sink_x $next 0
+set sink_x $next
+device XMQF sg13_lv_nmos $sink_x 0 w 0.62 l 10 nf 1 viagate 0
+ring_tie [strip $sink_x 10 1] [expr {$sink_x + [row_width 1 10]}] 0.9
+# the VSS strip's own Metal2 is below the minimum area (M2.d)
+patch metal2 [strip $sink_x 10 1] 0.9 0.15 0.28
+bottom_strip SQR $sink_x 10 0 1.8
+bottom_gate NQ $sink_x 10 0 1.8
+set sink_x [expr {$sink_x + [row_width 1 10]}]
 
 # self-cascodes: a 2.5/10 um foot under a 4/4 um head of the same gate, the
 # head in a ring of its own 1.32 um above the foot's and strapped to it on
@@ -156,7 +170,7 @@ ring_bridge $sink_x $cascode_x 0
 set head_y 5.0
 foreach {head foot drain gate} {
     XMY1 XMY2 DUM   DUM
-    XMR1 XMR2 SRC   REF
+    XMR1 XMR2 REF   REF
     XMS1 XMS2 SC    REF
     XMQ1 XMQ2 VPU   REF
 } {
@@ -186,23 +200,20 @@ foreach {head foot drain gate} {
     set cascode_x [expr {$cascode_x + [row_width 1 10]}]
 }
 
-# cascodes of the REF diode and of its copy, 4/4 um each, gate VB; strip 0
-# is the drain
+# XMSC: 4/4 um cascode of the REF copy, VCMFB on strip 0 and SC on strip 1,
+# gate VB
 set x [expr {$cascode_x + 0.6}]
 ring_bridge $cascode_x $x 0
-foreach name {XMRC XMSC} drain {REF VCMFB} source {SRC SC} {
-    device $name sg13_lv_nmos $x 0 w 4 l 4 nf 1 viagate 0
-    bottom_strip $drain $x 4 0 5.18
-    bottom_strip $source $x 4 1 5.18
-    bottom_gate VB $x 4 0 5.18
-    set x [expr {$x + [row_width 1 4]}]
-}
+device XMSC sg13_lv_nmos $x 0 w 4 l 4 nf 1 viagate 0
+bottom_strip VCMFB $x 4 0 5.18
+bottom_strip SC $x 4 1 5.18
+bottom_gate VB $x 4 0 5.18
 
 #------------------------------------------------------------------------------
 # PMOS row
 #------------------------------------------------------------------------------
 # The VDD devices stand in one n-well as four groups of equal-height cells:
-# XMD, XMH, XMPK, and XMPB with the four tails. The sense quad follows,
+# XMD, XMH, XMPK with XMPN, and XMPB with the four tails. The sense quad follows,
 # every finger in a well of its own, 3 um apart for NW.b1.
 
 set pmos_x 1.2
@@ -231,15 +242,17 @@ top_strip VPU $x 6 1
 top_gate IB_CMFB $x 6 0
 set x [expr {$x + [row_width 2 6]}]
 
-# XMPK: 3/6 um, VDD on strip 1
+# XMPK and XMPN: 3/6 um each, VDD on strip 1
 set next [expr {$x + 0.6}]
 ring_bridge $x $next $top_y
 set x $next
-device XMPK sg13_lv_pmos $x $top_y w 3 l 6 nf 1 viagate 0
-ring_tie [strip $x 6 1] [expr {$x + [row_width 1 6]}] [expr {$top_y + 2.09}]
-top_strip VB $x 6 0
-top_gate IB_CMFB $x 6 0
-set x [expr {$x + [row_width 1 6]}]
+foreach name {XMPK XMPN} drain {VB NK} {
+    device $name sg13_lv_pmos $x $top_y w 3 l 6 nf 1 viagate 0
+    ring_tie [strip $x 6 1] [expr {$x + [row_width 1 6]}] [expr {$top_y + 2.09}]
+    top_strip $drain $x 6 0
+    top_gate IB_CMFB $x 6 0
+    set x [expr {$x + [row_width 1 6]}]
+}
 
 # XMPB: 12/6 um as two 6 um fingers, the tails' own finger
 set next [expr {$x + 0.6}]
