@@ -20,7 +20,10 @@ input-referred flicker noise. The pseudo-resistors close the DC loop from
 FBP and FBN, source followers about 0.4 V below the outputs, which puts the
 summing nodes near 0.1 V, within the thick-oxide pair's headroom. A
 differential-difference CMFB compares level-shifted copies of the outputs
-with a matching copy of VCM and steers part of the OTA's tail. A
+with a matching copy of VCM and steers part of the OTA's tail. The copy
+that biases the OTA's loads has its drain held at the tails' level by a
+replica of the input pair, so the steered part stays a third of the loads'
+current over supply and corner with no compensating element. A
 beta-multiplier reference gives 1 uA outputs, test-mode switches short the
 inputs, inject a tester step through Ctest (four Cfb units) and route the
 output CM or the bias current to ATEST, and a small logic block (tm_ctrl)

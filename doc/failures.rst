@@ -739,13 +739,23 @@ Cause
    5% wider than REF to take this up together with the OTA's error.
 
 Fix
-   The REF diode stands under a cascode of its own (XMRC) from the same VB,
-   equal to XMSC, so the copy's drains sit where the diode's do. Both are
-   4/4 um, and XMCB is 1/4 um at their current density. The copy is within
-   0.1% of REF at tt and ss_cold and 0.7% high at ff_hot. Attempts: 4/1 um
-   cascodes gave a copy 0.8% high at ff_hot and cm_rest 14.2 mV there; a
-   wider XMCB (4/4 um), which lowered VB by 76 to 83 mV, took the self-cascodes
-   out of saturation and gave a copy 2.5% high and 13.7 mV at ff_hot.
+   XMSC takes its gate from VB, made by XMCB at XMSC's current density
+   stacked on a quarter-width replica of the REF diode (XMQH over XMQF), so
+   SC sits 28 to 34 mV above REF at every corner. The copy is 0.2 to 0.4%
+   high over tt, ss_cold and ff_hot, and cm_rest on the extracted blocks is
+   0.1, 3.1 and 5.7 mV there. XMPN, a fourth 0.25 uA copy, now feeds the
+   follower-sink diode that XMCB used to stand on.
+
+Attempts
+   A cascode of the REF diode's own (XMRC, 4/4 um, gate VB) gave the copy
+   within 0.1% at tt and ss_cold and 0.7% high at ff_hot, but the loop
+   bench then lost its operating point at a crossing (failure 55). With
+   4/1 um cascodes the copy was 0.8% high at ff_hot and cm_rest 14.2 mV
+   there; a wider XMCB (4/4 um), which lowered VB by 76 to 83 mV, took the
+   self-cascodes out of saturation and gave a copy 2.5% high and 13.7 mV at
+   ff_hot. With no cascode on either side of the REF mirror the copy ran
+   0.7 to 1.6% low, and on the schematics the output CM over 30 mismatch
+   samples reached 17.1 mV.
 
 53. The output CM at full swing at the skewed hot crossings
 -----------------------------------------------------------
@@ -781,7 +791,7 @@ Fix
 
 Seen
    Failure 32: cm_rest_mc reached 19.8 mV. On the structure of failures 50
-   to 52, 30 samples of the ac bench on the schematics (``signoff sim
+   and 51, 30 samples of the ac bench on the schematics (``signoff sim
    signoff/timbre.toml ac --corner tt --samples 30 --seed 1 --schematic``,
    with the OTA's and CMFB's copy ratios printed in a copy of the bench) put
    the output CM 9.0 mV a sigma from VCM, 25.5 mV at worst.
@@ -795,15 +805,16 @@ Cause
 
 Fix
    The REF mirrors (XMR, XMS, XMY, XMQ) have 2.5/10 um feet under 4/4 um
-   heads. On the schematics the output CM is then 5.4 mV a sigma and 10.8
-   mV at worst; on the extracted blocks cm_rest_mc reads 0.15 to 11.4 mV
-   (sample 20) and cmrr at least 72.4 dB (``signoff sim
-   signoff/timbre.toml cmrr --corner tt --samples 30``), and pm_cm is 51.6
-   deg at ff_hot.
+   heads, with the copy's cascode biased as in failure 52. On the
+   schematics the output CM is then 4.7 mV a sigma and 12.2 mV at worst.
+   On the extracted blocks cm_rest_mc reads 0.06 to 11.3 mV (sample 2) and
+   cmrr at least 73.0 dB (``signoff sim signoff/timbre.toml cmrr --corner
+   tt --samples 30``), and pm_cm is 53.3 deg at ff_hot.
 
 Attempts
    Each on the schematics over the same 30 samples (sigma and worst of the
-   output CM):
+   output CM), the first four with the REF diode under a cascode of its own
+   (failure 55):
 
    ======================================================= ======= =======
    change                                                   sigma   worst
@@ -812,13 +823,39 @@ Attempts
    2.5/10 um feet under 10/10 um heads                      5.4 mV  12.2 mV
    the same, with 10/10 um cascodes and a 2.5/10 um XMCB    5.4 mV  12.2 mV
    feet and heads each two devices in series                4.8 mV  13.2 mV
-   2.5/10 um feet under 4/4 um heads (kept)                 5.4 mV  10.8 mV
+   2.5/10 um feet under 4/4 um heads                        5.4 mV  10.8 mV
+   the same, copy cascode biased from a REF replica (kept)  4.7 mV  12.2 mV
    ======================================================= ======= =======
 
    The 10/10 um heads put 375 um2 of gate on REF, and pm_cm fell to 39.7
    deg at ff_hot on the extracted blocks (limit 45). The series devices
    halved the copy's spread to 0.5%, but what is left comes from the OTA's
    copies, and the output CM at ff_hot moved to 9.4 mV.
+
+55. The loop bench lost its operating point with a cascoded REF diode
+---------------------------------------------------------------------
+
+Seen
+   With the REF diode under its own cascode (XMRC, gate VB), ``signoff sim
+   studies/timbre_crossings.toml loop --corner fs_lo_cold_bcs`` stopped with
+   "Timestep too small; initial timepoint: trouble with node vdd" on the
+   extracted blocks, so pm_dm and pm_cm were not measured there. The same
+   bench solves that crossing with the macro as it was before, with the new
+   OTA and the old CMFB, and on the schematics.
+
+Cause
+   Not found. As at every cold crossing, Newton, gmin and source stepping
+   fail on the settle state and ngspice falls back to its transient
+   operating point; with the cascoded diode that point left the outputs at
+   0.65 V, from which the settle transient could not take its first step.
+
+Fix
+   The REF diode has no cascode; the copy's cascode is biased from a
+   replica of the diode (failure 52). The bench then solves that crossing
+   (pm_cm 55.4 deg). One of the ac bench's 30 mismatch samples (``signoff
+   sim signoff/timbre.toml ac --corner tt --samples 30 --seed 1``, sample
+   10008) still finds no normal-mode operating point; the cmrr bench's 30
+   samples all solve.
 
 Layout
 ------
