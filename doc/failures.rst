@@ -763,11 +763,9 @@ Attempts
 Seen
    cm_dev_mv of cm5mv.sp was 55.4 mV at sf, 1.08 V, 70 C with fast
    resistors and slow capacitors and 35.4 mV at sf, 1.32 V, 70 C with slow
-   resistors and fast capacitors (limit 30 mV). With the changes of
-   failures 50 to 52 it is 36.1 and 24.9 mV on the extracted blocks
-   (``signoff sim studies/timbre_crossings.toml cm5mv --corner
-   sf_lo_hot_rbcs_cwcs``; the second crossing is not in the study and was
-   run from a scratch configuration that adds it).
+   resistors and fast capacitors (limit 30 mV). After failures 50 to 52,
+   with the REF diode still cascoded and 1/4 um feet, it was 36.1 and
+   24.9 mV on the extracted blocks.
 
 Cause
    At each output's low peak its follower's feedback node meets ground
@@ -780,11 +778,13 @@ Cause
    only 6 to 7 mV at these crossings.
 
 Fix
-   None yet; the first crossing still misses. A wider linear range at the
-   same CM transconductance needs twice the DDA's tail current, which
-   leaves the tails no headroom with an output 0.25 V above VCM at 1.08 V,
-   and more degeneration halves the CM transconductance, which would
-   double cm_rest.
+   No change was aimed at it. With the REF mirrors and the copy's cascode
+   of failures 52 and 54 the figure is 24.0 mV at the first crossing
+   (``signoff sim studies/timbre_crossings.toml cm5mv --corner
+   sf_lo_hot_rbcs_cwcs``) and 16.7 mV at the second, which the study does
+   not hold and was run from a scratch configuration that adds it; at
+   tt, ss_cold and ff_hot it is 1.1, 5.6 and 9.4 mV. The feedback nodes
+   still meet ground at the low peaks, so the margin rests on the DDA.
 
 54. The REF copy's mismatch set the output CM's spread
 ------------------------------------------------------
