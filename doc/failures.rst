@@ -778,6 +778,186 @@ Fix
    CPU); short steps through power-up in the benches that ramp the supply
    cover it.
 
+50. The control tail's share moved with supply and corner
+---------------------------------------------------------
+
+Seen
+   With the VCM-gated 0.3/160 um PMOS stack taken out of the CMFB and its
+   REF copy set back to 1:1, cm_rest on the schematics was 9.1 mV at tt,
+   16.3 mV at ss_cold and 1.9 mV at ff_hot (output CM above VCM at tt and
+   ss_cold, below at ff_hot; ``signoff sim signoff/timbre.toml ac --corner
+   C --schematic``). The stack had held those corners by feeding VCMFB a
+   current that followed VDD - VCM - abs(VTp).
+
+Cause
+   The control tail carries the loads' current less the fixed tail's, a
+   third of the loads, so it takes up three times the difference of their
+   copy errors. The fixed tail's drain sits at TAIL, 0.28 V below VDD at
+   ss_cold and 0.69 V at ff_hot, while the load-bias copy XMPL had its
+   drain on NL, a 4-device NMOS diode stack. The control current needed at
+   balance ran from 4.2% above four times the bias at ss_cold to 0.2% below
+   at ff_hot.
+
+Fix
+   XMPL feeds the diode stack through a replica of the input pair (XMLR1,
+   XMLR2, thick oxide, gated from FBP and FBN, which rest where XP and XN
+   do), so its drain sits at the tails' level and the loads' copy errs as
+   the tails do. XMPL then matched XMT to 0.05% at tt, ss_cold and ff_hot, and
+   cm_rest became 1.9, 5.1 and 6.4 mV at tt, ss_cold and ff_hot.
+
+51. Gate tunnelling on the load bias at ff_hot
+----------------------------------------------
+
+Seen
+   Once the CMFB's REF copy was cascoded (failure 52), cm_rest on the
+   schematics was 0.9 mV at tt, 3.1 mV at ss_cold and 13.5 mV at ff_hot,
+   the output CM below VCM.
+
+Cause
+   The thin-oxide gates of the load stacks and of the diode stack, 4,160
+   um2 on NL, draw 12.6 nA at ff_hot out of the 1.3 uA that XMPL feeds the
+   diode (0.24% at tt, 0.06% at ss_cold), so the loads sank 1% less than
+   their copy and the control tail 3% less than four times the REF copy.
+
+Fix
+   The load bias is 3 uA: XMPL has nine fingers and the diode stack twelve
+   a device, the same finger, so the tunnelling takes 0.4% of it. This adds
+   2 uA to the supply (35.2 uA at tt). cm_rest on the schematics is then
+   0.8, 4.0 and 7.2 mV at tt, ss_cold and ff_hot. The thick-oxide loads
+   that would draw no gate current were not tried, since their flicker
+   noise and headroom would need the noise budget redone.
+
+52. The CMFB's REF copy ran off its diode's drain voltage
+---------------------------------------------------------
+
+Seen
+   With the 1:1 REF copy and the pair replica of failure 50, the copy into
+   VCMFB carried 0.7 to 1.4% less than REF over the corners.
+
+Cause
+   The copy's cascode XMSC held its drain (SC) near NK, 0.1 V below the REF
+   diode's own drain, which sits at its gate. The copy had been made 4 to
+   5% wider than REF to take this up together with the OTA's error.
+
+Fix
+   XMSC takes its gate from VB, made by XMCB at XMSC's current density
+   stacked on a quarter-width replica of the REF diode (XMQH over XMQF), so
+   SC sits 28 to 34 mV above REF at every corner. The copy is 0.2 to 0.4%
+   high over tt, ss_cold and ff_hot, and cm_rest on the extracted blocks is
+   0.1, 3.1 and 5.7 mV there. XMPN, a fourth 0.25 uA copy, now feeds the
+   follower-sink diode that XMCB used to stand on.
+
+Attempts
+   A cascode of the REF diode's own (XMRC, 4/4 um, gate VB) gave the copy
+   within 0.1% at tt and ss_cold and 0.7% high at ff_hot, but the loop
+   bench then lost its operating point at a crossing (failure 55). With
+   4/1 um cascodes the copy was 0.8% high at ff_hot and cm_rest 14.2 mV
+   there; a wider XMCB (4/4 um), which lowered VB by 76 to 83 mV, took the
+   self-cascodes out of saturation and gave a copy 2.5% high and 13.7 mV at
+   ff_hot. With no cascode on either side of the REF mirror the copy ran
+   0.7 to 1.6% low, and on the schematics the output CM over 30 mismatch
+   samples reached 17.1 mV.
+
+53. The output CM at full swing at the skewed hot crossings
+-----------------------------------------------------------
+
+Seen
+   cm_dev_mv of cm5mv.sp was 55.4 mV at sf, 1.08 V, 70 C with fast
+   resistors and slow capacitors and 35.4 mV at sf, 1.32 V, 70 C with slow
+   resistors and fast capacitors (limit 30 mV). After failures 50 to 52,
+   with the REF diode still cascoded and 1/4 um feet, it was 36.1 and
+   24.9 mV on the extracted blocks.
+
+Cause
+   At each output's low peak its follower's feedback node meets ground
+   (FBN 3 mV with OUTN at 0.19 V, on the schematics), so that side loses
+   its feedback and swings 0.31 V below VCM while the other swings 0.23 V
+   above. The sense pair on the low side is then past its +-0.2 V linear
+   range and the DDA reads the pair of outputs as balanced: VCMFB stays
+   within 0.3 mV over the whole cycle while the output CM falls 37 mV. On
+   its own, with the outputs 0.24 V either side of VCM, the CMFB errs by
+   only 6 to 7 mV at these crossings.
+
+Fix
+   No change was aimed at it. With the REF mirrors and the copy's cascode
+   of failures 52 and 54 the figure is 24.0 mV at the first crossing
+   (``signoff sim studies/timbre_crossings.toml cm5mv --corner
+   sf_lo_hot_rbcs_cwcs``) and 16.7 mV at the second, which the study does
+   not hold and was run from a scratch configuration that adds it; at
+   tt, ss_cold and ff_hot it is 1.1, 5.6 and 9.4 mV. The feedback nodes
+   still meet ground at the low peaks, so the margin rests on the DDA.
+
+54. The REF copy's mismatch set the output CM's spread
+------------------------------------------------------
+
+Seen
+   Failure 32: cm_rest_mc reached 19.8 mV. On the structure of failures 50
+   and 51, 30 samples of the ac bench on the schematics (``signoff sim
+   signoff/timbre.toml ac --corner tt --samples 30 --seed 1 --schematic``,
+   with the OTA's and CMFB's copy ratios printed in a copy of the bench) put
+   the output CM 9.0 mV a sigma from VCM, 25.5 mV at worst.
+
+Cause
+   A fit of the output CM to the copy ratios of the samples explains 97% of
+   its spread. Most of it is the CMFB's copy of REF into VCMFB, 2.7% a
+   sigma from the 1/4 um feet of its self-cascodes, near 3.7 mV of output
+   CM for each percent. The OTA's copies (XMT, XMTC, XMPL, the loads) and
+   the reference's two outputs add 0.2 to 0.5% each.
+
+Fix
+   The REF mirrors (XMR, XMS, XMY, XMQ) have 2.5/10 um feet under 4/4 um
+   heads, with the copy's cascode biased as in failure 52. On the
+   schematics the output CM is then 4.7 mV a sigma and 12.2 mV at worst.
+   On the extracted blocks cm_rest_mc reads 0.06 to 11.3 mV (sample 2) and
+   cmrr at least 73.0 dB (``signoff sim signoff/timbre.toml cmrr --corner
+   tt --samples 30``), and pm_cm is 53.3 deg at ff_hot.
+
+Attempts
+   Each on the schematics over the same 30 samples (sigma and worst of the
+   output CM), the first four with the REF diode under a cascode of its own
+   (failure 55):
+
+   ======================================================= ======= =======
+   change                                                   sigma   worst
+   ======================================================= ======= =======
+   none, 1/4 um feet under 4/4 um heads                     9.0 mV  25.5 mV
+   2.5/10 um feet under 10/10 um heads                      5.4 mV  12.2 mV
+   the same, with 10/10 um cascodes and a 2.5/10 um XMCB    5.4 mV  12.2 mV
+   feet and heads each two devices in series                4.8 mV  13.2 mV
+   2.5/10 um feet under 4/4 um heads                        5.4 mV  10.8 mV
+   the same, copy cascode biased from a REF replica (kept)  4.7 mV  12.2 mV
+   ======================================================= ======= =======
+
+   The 10/10 um heads put 375 um2 of gate on REF, and pm_cm fell to 39.7
+   deg at ff_hot on the extracted blocks (limit 45). The series devices
+   halved the copy's spread to 0.5%, but what is left comes from the OTA's
+   copies, and the output CM at ff_hot moved to 9.4 mV.
+
+55. The loop bench lost its operating point with a cascoded REF diode
+---------------------------------------------------------------------
+
+Seen
+   With the REF diode under its own cascode (XMRC, gate VB), ``signoff sim
+   studies/timbre_crossings.toml loop --corner fs_lo_cold_bcs`` stopped with
+   "Timestep too small; initial timepoint: trouble with node vdd" on the
+   extracted blocks, so pm_dm and pm_cm were not measured there. The same
+   bench solves that crossing with the macro as it was before, with the new
+   OTA and the old CMFB, and on the schematics.
+
+Cause
+   Not found. As at every cold crossing, Newton, gmin and source stepping
+   fail on the settle state and ngspice falls back to its transient
+   operating point; with the cascoded diode that point left the outputs at
+   0.65 V, from which the settle transient could not take its first step.
+
+Fix
+   The REF diode has no cascode; the copy's cascode is biased from a
+   replica of the diode (failure 52). The bench then solves that crossing
+   (pm_cm 55.4 deg). One of the ac bench's 30 mismatch samples (``signoff
+   sim signoff/timbre.toml ac --corner tt --samples 30 --seed 1``, sample
+   10008) still finds no normal-mode operating point; the cmrr bench's 30
+   samples all solve.
+
 Layout
 ------
 
