@@ -17,7 +17,7 @@ IVERILOG   ?= iverilog
 VVP        ?= vvp
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BENCHES    := ac ota_ol noise cmrr loop startup supply inject tran ecg \
+BENCHES    := ac ota_ol noise cmrr loop startup supply inject tran ecg ecg_fast \
               leakage prcorner bias_op tmsw recover cm5mv overload cmstep
 DRAWN      := ota cmfb bias tmsw capnet
 CONFIGS    := $(wildcard signoff/*.toml)
@@ -42,8 +42,9 @@ $(BUILD)/tm_ctrl_check.vvp: rtl/tm_ctrl.sv tests/rtl/tm_ctrl_check.sv
 	@mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s tm_ctrl_check -o $@ $^
 
-# The capacitor network and the loop bench's wiring are typed out by their
-# generators; check that the committed files are their output.
+# The capacitor network, the loop bench's wiring, the supply ramp and the
+# ECG records are typed out by their generators; check that the committed
+# files are their output.
 netlists:
 	@mkdir -p $(BUILD)
 	cp ip/capnet_gen.tcl $(BUILD)/capnet_gen.tcl
@@ -51,6 +52,12 @@ netlists:
 	cmp $(BUILD)/capnet.spice ip/capnet.spice
 	tclsh benches/loop_wiring.tcl $(BUILD)/afe_loop.inc
 	cmp $(BUILD)/afe_loop.inc benches/inc/afe_loop.inc
+	tclsh benches/supply_ramp.tcl $(BUILD)/supply_ramp.inc
+	cmp $(BUILD)/supply_ramp.inc benches/inc/supply_ramp.inc
+	tclsh benches/ecg_record.tcl $(BUILD)/ecg_record.pwl
+	cmp $(BUILD)/ecg_record.pwl tests/cases/ecg_record.pwl
+	tclsh benches/ecg_record_fast.tcl $(BUILD)/ecg_record_fast.pwl
+	cmp $(BUILD)/ecg_record_fast.pwl tests/cases/ecg_record_fast.pwl
 
 # Magic waits on its console after an error, hence the time-out and </dev/null.
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)

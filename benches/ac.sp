@@ -13,7 +13,9 @@ VTSTEP TSTEP  0      {vcm}
 VSIGP  ELP     BODY   dc 0 ac 0.5
 VSIGN  ELN     BODY   dc 0 ac 0.5 180
 
-VSUPPLY VSUP  0      {vdd}
+* supply, ramped in the power-up transient, {vdd} for the solves
+.include $ROOT/benches/inc/supply_ramp.inc
+XSUPPLY VSUP  0      supply_ramp tramp=1m level={vdd}
 
 .options method=gear
 

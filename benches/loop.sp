@@ -10,7 +10,8 @@ timbre-exg differential and common-mode loop gain
 * T = (Tv Ti - 1)/(Tv + Ti + 2), which holds for any impedance at the break.
 
 * supply and references
-VSUPPLY VSUP  0      {vdd}
+.include $ROOT/benches/inc/supply_ramp.inc
+XSUPPLY VSUP  0      supply_ramp tramp=1m level={vdd}
 RSUP   VSUP   VDD    1
 CDEC   VDD    0      100n
 VREF   VCMS   0      {vcm}

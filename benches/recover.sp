@@ -10,14 +10,16 @@ timbre-exg power-up recovery with the body and VCM ramping
 
 .include $ROOT/ip/timbre_afe.spice
 
-* supply, references and body ramp together, as a host LDO would give them
+* supply, references and body ramp together, as a host LDO would give them,
+* each in 100 PWL steps
 .param tramp = 1m
-VSUPPLY VSUP  0      pwl(0 0 {tramp} {vdd})
+.include $ROOT/benches/inc/supply_ramp.inc
+XSUPPLY VSUP  0      supply_ramp tramp={tramp} level={vdd}
 RSUP   VSUP   VDD    1
 CDEC   VDD    0      100n
-VREF   VCMS   0      pwl(0 0 {tramp} {vcm})
+XREF   VCMS   0      supply_ramp tramp={tramp} level={vcm}
 RVCM   VCMS   VCM    1k
-VBODY  BODY   0      pwl(0 0 {tramp} {vcm})
+XBODY  BODY   0      supply_ramp tramp={tramp} level={vcm}
 
 * electrodes, ADC load, tester
 RELP   BODY   INP    51k noisy=0

@@ -9,9 +9,10 @@ bias start-up after a supply ramp
 .options method=gear
 
 *------------------------------------------------------------------------------
-* Supply ramp
+* Supply ramp, 100 PWL steps
 *------------------------------------------------------------------------------
-VSUP    vsup    0        PWL(0 0 {tramp} {vdd})
+.include $ROOT/benches/inc/supply_ramp.inc
+XSUP    vsup    0        supply_ramp tramp={tramp} level={vdd}
 RSUP    vsup    vdd      1
 
 *------------------------------------------------------------------------------

@@ -4,7 +4,12 @@
 #------------------------------------------------------------------------------
 
 set benches {bias_op pair_op leakage prcorner settle_sw tmsw ota_alone cmfb_alone
-             ac ota_ol noise loop}
+             ac ota_ol noise loop cm5mv ecg ecg_fast recover startup}
+
+# The power-up benches run at typical at 0, 37 and 70 C as well.
+set powerup {ecg ecg_fast recover startup}
+set typical_corners {tt_cold tt_37c tt_hot}
+
 set corners {ss_lo_cold ss_hi_cold ss_lo_hot ff_lo_hot ff_hi_cold ss_bcs ff_wcs}
 foreach skew {sf fs} {
     foreach supply {lo hi} {
@@ -18,8 +23,10 @@ foreach skew {sf fs} {
 lappend corners sf_lo_hot_rbcs_cwcs
 
 # Rows that the configuration holds at typical alone are printed by signoff
-# sim at every corner it is given; the record lists them apart.
-set typical_only {pr_corner supply function_tt noise_tt}
+# sim at every corner it is given; the record lists them apart. The ECG
+# records' rows are judged here, since the study runs them to show that
+# power-up and reset work at every corner.
+set typical_only {pr_corner supply noise_tt}
 
 if {[llength $argv] != 2} {
     puts stderr "usage: crossings.tcl CONFIG OUTPUT.rst"
@@ -45,7 +52,11 @@ set verdicts {}
 set failures 0
 foreach bench $benches {
     puts "== $bench"
-    lassign [run_bench $config $bench $corners] status text
+    set bench_corners $corners
+    if {$bench in $powerup} {
+        set bench_corners [concat $typical_corners $corners]
+    }
+    lassign [run_bench $config $bench $bench_corners] status text
     set seen {}
     foreach line [split $text \n] {
         if {[regexp "^$bench (\\S+)(?: \[^:\]*)?: (.*)$" $line -> corner rest]} {
@@ -55,7 +66,7 @@ foreach bench $benches {
             lappend verdicts [list $bench $row $state $rest]
         }
     }
-    foreach corner $corners {
+    foreach corner $bench_corners {
         if {$corner ni $seen} {
             lappend figures [list $bench $corner "no figures: the run did not complete"]
             incr failures
@@ -101,7 +112,7 @@ array set supply_text {lo "1.08 V" hi "1.32 V"}
 array set heat_text {cold "0 C" hot "70 C"}
 array set passives_text {bcs "fast passives (bcs)" wcs "slow passives (wcs)"
                          rbcs_cwcs "fast resistors, slow capacitors"}
-foreach name $corners {
+foreach name [concat $corners $typical_corners] {
     switch -regexp -matchvar parts -- $name {
         {^(ss|ff)_(lo|hi)_(cold|hot)$} {
             lassign $parts - p v t
@@ -110,6 +121,10 @@ foreach name $corners {
         {^(sf|fs)_(lo|hi)_(cold|hot)_(.+)$} {
             lassign $parts - p v t r
             set text "$process_text($p), $supply_text($v), $heat_text($t), $passives_text($r)"
+        }
+        {^tt_(cold|37c|hot)$} {
+            array set tt_heat {cold "0 C" 37c "37 C" hot "70 C"}
+            set text "typical, 1.2 V, $tt_heat([lindex $parts 1]), typical passives (power-up benches)"
         }
         {^ss_bcs$} { set text "slow MOS, 1.08 V, 0 C, fast passives (bcs)" }
         {^ff_wcs$} { set text "fast MOS, 1.32 V, 70 C, slow passives (wcs)" }
@@ -123,7 +138,8 @@ puts $file "Rows"
 puts $file "----"
 puts $file ""
 puts $file "Each row of the configuration that the benches feed, over the"
-puts $file "[llength $corners] corners, as signoff printed it; a row not measured at a corner"
+puts $file "[llength $corners] corners (the power-up benches ([join $powerup {, }]) at the"
+puts $file "[llength $typical_corners] typical ones too), as signoff printed it; a row not measured at a corner"
 puts $file "counts as missed. Rows that the specification or the project"
 puts $file "holds at typical alone ([join $typical_only {, }]) are printed but not"
 puts $file "judged here."

@@ -1,10 +1,11 @@
 *------------------------------------------------------------------------------
 * normal.inc  normal mode, solved from the settle state
 *------------------------------------------------------------------------------
-* benches/inc/settle_op.ctl first runs 1 ms with SETTLE asserted (settle = 1),
-* as a reset leaves the macro, copies the levels reached into the nodesets,
-* clears settle and solves the operating point from there with no transient
-* fallback. A summing node is then where its pseudo-resistor balances the
+* benches/inc/settle_op.ctl first powers the macro up from 0 V with SETTLE
+* asserted (settle = 1), as a reset leaves it, copies the levels reached into
+* the nodesets, clears settle and solves the operating point from there with
+* no transient fallback. The deck's supply is benches/inc/supply_ramp.inc:
+* its DC value is {vdd} and its ramp is seen by the transient alone. A summing node is then where its pseudo-resistor balances the
 * leakage of its settle switch and diode, which the deck prints as settle_mv.
 *
 * At 0 C the pseudo-resistors conduct tens of fS and the input devices' gate
@@ -21,7 +22,8 @@ REN0   EN0    0      1k
 REN1   EN1    0      1k
 REN2   EN2    0      1k
 REN3   EN3    0      1k
-VEN4   EN4S   0      {settle * vdd}
+* SETTLE follows the supply through the power-up
+EEN4   EN4S   0      VSUP   0   {settle}
 REN4   EN4S   EN4    1k
 
 .nodeset v(xdut.xp)={ns_xp} v(xdut.xn)={ns_xn} v(xdut.fbp)={ns_fbp} v(xdut.fbn)={ns_fbn}

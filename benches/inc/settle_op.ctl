@@ -1,9 +1,13 @@
 *------------------------------------------------------------------------------
-* settle_op.ctl  settle state, then the normal-mode operating point
+* settle_op.ctl  power-up in the settle state, then normal mode
 *------------------------------------------------------------------------------
+* The settle state is reached by a transient from every node at 0 V, the
+* supply ramping over 1 ms in 100 PWL steps and SETTLE following it, as a
+* reset at power-up leaves the macro. A DC solve of the settle state failed
+* outright at slow NMOS, fast PMOS, 1.08 V, 0 C with fast passives.
 
-* settle state, 1 ms from its first solution
-tran 10u 1m
+* power-up, 2 ms of settle state after the ramp
+tran 10u 3m uic
 let last = length(time) - 1
 let ns_xp = v(xdut.fbp)[last]
 let ns_xn = v(xdut.fbn)[last]
