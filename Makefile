@@ -1,6 +1,7 @@
 # timbre-exg: build, benches and the test command
 #
-#   make tt         every bench once at the typical corner (signoff sim)
+#   make tt         every bench once at the typical corner (signoff sim), then
+#                   the misses and the pending list
 #   make test       Tcl tests, logic reset test, layout rules, then signoff
 #                   run on every configuration in signoff/, then the pending list
 #   make crossings  block and AC benches at the range crossings, outside CI
@@ -92,12 +93,24 @@ pictures: layout
 	    $(PYTHON_EXE) layout/png.py $$cell doc/$$cell.png || exit 1; \
 	done
 
+# Every bench runs, a miss or a failed run included; the misses and the
+# pending list close the output, and the target then fails.
+TT_BENCHES := $(BENCHES) shortmode pair_op settle_sw ota_noise model tmreset logic flow
+
 tt: all
-	@for b in $(BENCHES) pair_op settle_sw; do \
+	@mkdir -p $(BUILD)/tt; rm -f $(BUILD)/tt/*.log; set -o pipefail; missed=""; \
+	for b in $(TT_BENCHES); do \
 	    echo "== $$b"; \
 	    TIMEFORMAT="cpu $$b: %U s user, %S s sys, %R s wall"; \
-	    time signoff sim signoff/timbre.toml $$b --corner tt || exit 1; \
-	done
+	    time signoff sim signoff/timbre.toml $$b --corner tt \
+	        --out $(BUILD)/tt/$$b 2>&1 | tee $(BUILD)/tt/$$b.log; \
+	    [ $$? -eq 0 ] || missed="$$missed $$b"; \
+	done; \
+	echo "== rows missed or not measured at tt"; \
+	grep -h -E '^row [^,]+, (missed|not measured)' $(BUILD)/tt/*.log || echo "none"; \
+	echo "== benches that exited non-zero:$${missed:- none}"; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	[ -z "$$missed" ]
 
 tcltest:
 	tclsh tests/tcl/all.tcl
