@@ -121,11 +121,28 @@ rtltest: $(BUILD)/tm_ctrl_tb.vvp $(BUILD)/tm_ctrl_check.vvp
 	$(VVP) -n $(BUILD)/tm_ctrl_check.vvp | tee $(BUILD)/tm_ctrl_check.log
 	grep -q '^failures = 0$$' $(BUILD)/tm_ctrl_check.log
 
+# The configurations run side by side, each with its own log; every exit
+# status is checked once all have ended. timbre starts first, as the longest.
+SIGNOFF_LOGS := $(BUILD)/signoff_logs
+RUN_ORDER    := $(filter %/timbre.toml,$(RUNS)) $(filter-out %/timbre.toml,$(RUNS))
+
 signoff: all
-	@for c in $(RUNS); do \
-	    echo "== signoff run $$c"; \
-	    signoff run $$c || exit 1; \
-	done
+	@mkdir -p $(SIGNOFF_LOGS); jobs=""; \
+	for c in $(RUN_ORDER); do \
+	    name=$$(basename $$c .toml); \
+	    signoff run $$c > $(SIGNOFF_LOGS)/$$name.log 2>&1 & \
+	    jobs="$$jobs $$!:$$name"; \
+	    echo "== signoff run $$c started"; \
+	done; \
+	failed=""; \
+	for job in $$jobs; do \
+	    name=$${job#*:}; \
+	    wait $${job%%:*}; status=$$?; \
+	    echo "== signoff run signoff/$$name.toml, exit $$status"; \
+	    cat $(SIGNOFF_LOGS)/$$name.log; \
+	    [ $$status -eq 0 ] || failed="$$failed $$name"; \
+	done; \
+	[ -z "$$failed" ] || { echo "== signoff failed:$$failed"; exit 1; }
 
 pending:
 	@echo "== signoff/pending"

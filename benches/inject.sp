@@ -22,7 +22,7 @@ timbre-exg test-injection gain
 .param t_clk = 260u
 .param t_step = {t_clk + 1030 * t_period + 110u}
 VRST   RST_S   0  pwl(0 0 {t_release} 0 {t_release + 5n} {vdd})
-VCLK   CLK_S   0  pulse(0 {vdd} {t_clk} 5n 5n {t_period / 2 - 5n} {t_period})
+.include $ROOT/benches/inc/clk_free.inc
 VSHORT SHORT_S 0  0
 VINJ   INJ_S   0  pwl(0 0 250u 0 250.005u {vdd})
 VMON   MON_S   0  0

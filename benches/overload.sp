@@ -25,6 +25,7 @@ timbre-exg recovery from an electrode overload through a reset
 .include $ROOT/benches/inc/reset_op.inc
 
 * logic: power-up reset and six edges, then the overload reset and 4 edges
+.include $ROOT/benches/inc/clk_pin.inc
 VRST   RST_S   0  pwl(0 0 20u 0 20.005u {vdd} {trst} {vdd} {trst + 5n} 0
 +                     {trel} 0 {trel + 5n} {vdd})
 VCLK   CLK_S   0  pwl(0 0 30u 0 30.005u {vdd} 35u {vdd} 35.005u 0 40u 0 40.005u {vdd}

@@ -26,7 +26,7 @@ timbre-exg entering and leaving short mode with electrode offset
 
 * logic: reset, then short mode in and out
 VRST   RST_S   0  pwl(0 0 {t_release} 0 {t_release + 5n} {vdd})
-VCLK   CLK_S   0  pulse(0 {vdd} {t_clk} 5n 5n {t_period / 2 - 5n} {t_period})
+.include $ROOT/benches/inc/clk_free.inc
 VSHORT SHORT_S 0  pwl(0 0 {t_enter} 0 {t_enter + 5n} {vdd} {t_leave} {vdd} {t_leave + 5n} 0)
 VINJ   INJ_S   0  0
 VMON   MON_S   0  0

@@ -1,12 +1,12 @@
 *------------------------------------------------------------------------------
 * logic.inc  tm_ctrl through d_cosim, pins with real edges
 *------------------------------------------------------------------------------
-* The deck drives CLK_S, RST_S, SHORT_S, INJ_S and MON_S. Each pin is fed
-* through 1 kOhm into 100 fF. EN0 to EN4 leave through dac_bridge with 2 ns
-* edges into the switch drivers of tmsw.
+* The deck drives RST_S, SHORT_S, INJ_S and MON_S. Each pin is fed through
+* 1 kOhm into 100 fF. The deck also brings the logic's clock DCLK, from an
+* analog CLK_S through benches/inc/clk_pin.inc or from a digital oscillator
+* through benches/inc/clk_free.inc. EN0 to EN4 leave through dac_bridge with
+* 2 ns edges into the switch drivers of tmsw.
 
-RCLK   CLK_S   CLK      1k
-CCLK   CLK     0        100f
 RRST   RST_S   RST_N    1k
 CRST   RST_N   0        100f
 RSHORT SHORT_S TM_SHORT 1k
@@ -30,7 +30,7 @@ CMON   TM_MON  0        100f
 .model tm_tx_n  dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=2n t_fall=2n
 .model tm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/tm_ctrl_cosim.vvp"]
 
-ATMRX  [TM_MON TM_INJ TM_SHORT RST_N CLK] [DMON DINJ DSHORT DRST DCLK] tm_rx
+ATMRX  [TM_MON TM_INJ TM_SHORT RST_N]     [DMON DINJ DSHORT DRST]      tm_rx
 ATMCTL [DMON DINJ DSHORT DRST DCLK]       [DEN4N DEN3 DEN2 DEN1 DEN0]  tm_logic
 ATMTX  [DEN3 DEN2 DEN1 DEN0]              [EN3 EN2 EN1 EN0]            tm_tx
 ATMTXN [DEN4N]                            [EN4]                        tm_tx_n

@@ -4,6 +4,8 @@
 * The deck sets t_release, when RST_N rises, and t_clk, the first rising CLK
 * edge; six edges follow at 100 kHz with 5 ns edges, then CLK stays low.
 
+.include $ROOT/benches/inc/clk_pin.inc
+
 VRST   RST_S   0  pwl(0 0 {t_release} 0 {t_release + 5n} {vdd})
 VCLK   CLK_S   0  pwl(0 0 {t_clk} 0 {t_clk + 5n} {vdd}
 +                     {t_clk + 5u} {vdd} {t_clk + 5.005u} 0 {t_clk + 10u} 0 {t_clk + 10.005u} {vdd}

@@ -1,0 +1,22 @@
+*------------------------------------------------------------------------------
+* clk_free.inc  free-running CLK as a digital source
+*------------------------------------------------------------------------------
+* CLK runs at 1/t_period with its first rising edge at t_clk, both set by
+* the deck, and stays low before. It enters the logic as a digital signal:
+* an analog pulse made every edge a pair of breakpoints 5 ns apart, and the
+* time step had to grow back from a fraction of a nanosecond twice a period
+* (317 s of CPU for the inject bench at tt, 42 s with this source). The
+* logic sees its rising edges 2 ns after t_clk + k t_period, as it saw the
+* analog pulse's.
+
+VCLKCTL CLKCTL 0  1
+.model clk_osc  d_osc(cntl_array=[0 1] freq_array=[{1 / t_period} {1 / t_period}]
++                     duty_cycle=0.5 rise_delay=1n fall_delay=1n
++                     init_phase={360 * (0.5 - t_clk / t_period - floor(0.5 - t_clk / t_period))})
+ACLKOSC CLKCTL  DCLKRUN  clk_osc
+
+* gate, opened a quarter period before the first edge
+VCLKEN  CLKEN   0  pwl(0 0 {t_clk - t_period / 4} 0 {t_clk - t_period / 4 + 5n} {vdd})
+ACLKEN  [CLKEN] [DCLKEN] tm_rx
+.model clk_gate d_and(rise_delay=1n fall_delay=1n)
+ACLKGATE [DCLKRUN DCLKEN] DCLK clk_gate
