@@ -5,7 +5,7 @@
 #   make test       Tcl tests, logic reset test, layout rules, then signoff
 #                   run on every configuration in signoff/, then the pending list
 #   make crossings  block and AC benches at the range crossings, outside CI
-#   make mismatch   300 samples of cmrr, inject and ac at tt, outside CI
+#   make mismatch   300 samples of cmrr_ac, inject and ac at tt, outside CI
 #   make records    long ECG-like records on the model, outside CI
 #   make flow       tm_ctrl through the stock OpenROAD flow
 #   make datasheet  figures table and curves from the last signoff run
@@ -156,11 +156,15 @@ crossings: all
 
 # A sample whose run fails makes signoff sim exit non-zero; the record is
 # written all the same, with that sample listed, and the target then fails.
+# The CMRR comes from the AC bench cmrr_ac; the transient cmrr bench keeps
+# CI's 30 samples.
+MISMATCH_BENCHES := cmrr_ac inject ac
+
 mismatch: all
-	signoff sim studies/timbre_mismatch.toml cmrr inject ac --corner tt \
+	signoff sim studies/timbre_mismatch.toml $(MISMATCH_BENCHES) --corner tt \
 	    --samples 300 --seed 1 --out $(BUILD)/mismatch; status=$$?; \
 	    tclsh studies/mismatch_report.tcl studies/timbre_mismatch.toml \
-	        $(BUILD)/mismatch doc/mismatch.rst || exit 1; \
+	        $(BUILD)/mismatch doc/mismatch.rst "$(MISMATCH_BENCHES)" || exit 1; \
 	    exit $$status
 
 # The record is written even when a fit or a run fails; the target then fails.

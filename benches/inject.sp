@@ -23,6 +23,7 @@ timbre-exg test-injection gain
 .param t_step = {t_clk + 1030 * t_period + 110u}
 VRST   RST_S   0  pwl(0 0 {t_release} 0 {t_release + 5n} {vdd})
 .include $ROOT/benches/inc/clk_free.inc
+XGUARD1 0 clk_guard t_change={t_release}
 VSHORT SHORT_S 0  0
 VINJ   INJ_S   0  pwl(0 0 250u 0 250.005u {vdd})
 VMON   MON_S   0  0

@@ -27,6 +27,9 @@ timbre-exg entering and leaving short mode with electrode offset
 * logic: reset, then short mode in and out
 VRST   RST_S   0  pwl(0 0 {t_release} 0 {t_release + 5n} {vdd})
 .include $ROOT/benches/inc/clk_free.inc
+XGUARD1 0 clk_guard t_change={t_release}
+XGUARD2 0 clk_guard t_change={t_enter}
+XGUARD3 0 clk_guard t_change={t_leave}
 VSHORT SHORT_S 0  pwl(0 0 {t_enter} 0 {t_enter + 5n} {vdd} {t_leave} {vdd} {t_leave + 5n} 0)
 VINJ   INJ_S   0  0
 VMON   MON_S   0  0

@@ -677,6 +677,117 @@ Cause
 Fix
    None yet; the row stays on signoff/pending.
 
+60. The ECG record stopped on a time step through power-up
+---------------------------------------------------------
+
+Seen
+   ecg.sp stopped with "timestep too small ... trouble with node vdd" near
+   0.6 ms of its 1 ms supply ramp at tt at 37 C, at two fast-MOS corners
+   with fast passives, and at ss_cold when another record was fed in.
+
+Cause
+   The ramp was a two-point PWL and the tran line allowed 0.5 ms steps, so
+   nothing held the step short while the blocks started.
+
+Fix
+   Every bench that ramps the supply (ecg, ecg_fast, recover, startup) takes
+   its ramp from benches/inc/supply_ramp.inc, 100 PWL points typed out by
+   benches/supply_ramp.tcl; each point is a breakpoint, so the step stays
+   below a hundredth of the ramp until it ends. ecg then gives 39.757 dB at
+   tt at 37 C and 39.914 dB at ss_cold, and the second record (ecg_fast)
+   39.763 and 39.913 dB (``signoff sim studies/timbre_crossings.toml ecg
+   --corner tt_37c``, ``signoff sim signoff/timbre.toml ecg --corner
+   ss_cold``).
+
+61. The logic's co-simulation ran once a process
+------------------------------------------------
+
+Seen
+   A second transient after ``reset`` in the ecg deck, meant for a second
+   record, printed "This VVP simulation has already run and can not be
+   reused" and a gain of -68 dB.
+
+Cause
+   Icarus's runtime, loaded by d_cosim, starts one simulation a process.
+
+Fix
+   Each record has its own deck (benches/ecg.sp, benches/ecg_fast.sp) on
+   one include, benches/inc/ecg_run.inc, and the second record has its own
+   row, function_tt_fast.
+
+62. The AC benches found no operating point at one crossing
+-----------------------------------------------------------
+
+Seen
+   At slow NMOS, fast PMOS, 1.08 V, 0 C with fast passives (crossing
+   sf_lo_cold_bcs) the ac, ota_ol and noise benches stopped in their first
+   solve, so eight rows were not measured there.
+
+Cause
+   settle_op.ctl started its settle-state transient from a DC solve of the
+   whole macro with SETTLE asserted. Newton, gmin and source stepping and
+   the transient fallback all failed in that solve, although the macro
+   itself powers up at that corner.
+
+Fix
+   settle_op.ctl powers the macro up from 0 V instead: the supply ramps over
+   1 ms in the PWL steps of supply_ramp.inc (whose DC value is the full
+   supply, for the solves that follow), SETTLE follows the supply, and the
+   transient runs to 3 ms. The nodesets of the normal-mode solve come from
+   its end. At sf_lo_cold_bcs the ac bench gives 39.898 dB, ota_gain
+   88.64 dB, noise 1.808 uVrms and settle_mv 1.73 mV, and the model bench
+   runs there; at tt, ss_cold and ff_hot settle_mv is 0.94, 3.07 and
+   0.11 mV with the other figures as before.
+
+63. The free-running CLK cost most of CI's time
+-----------------------------------------------
+
+Seen
+   One inject run took 317 s of CPU at tt and one shortmode run 678 s, for
+   1,028 and about 2,300 CLK edges.
+
+Cause
+   CLK was an analog pulse with 5 ns edges. Each edge is a pair of
+   breakpoints 5 ns apart, and the step had to grow back from a fraction of
+   a nanosecond twice a period.
+
+Fix
+   The free-running CLK enters the logic as a digital source
+   (benches/inc/clk_free.inc, with the guard of failure 64): inject takes
+   40 to 45 s a run at tt and shortmode 39 s, with the same figures
+   (inject -0.096669 dB, shortmode 2.761 and 2.787 mV at tt) and SETTLE
+   falling on edge 1028 as before. The benches with a few edges keep the
+   analog pin (benches/inc/clk_pin.inc).
+
+64. The digital CLK reversed the logic's time
+---------------------------------------------
+
+Seen
+   shortmode at ss_cold with the digital CLK printed "Error: time reversal
+   (0.001095010765->0.001093374597) in Icarus Shim VPI!" on the edge that
+   closes the short switches (edge 4 after TM_SHORT rose), and signoff
+   voided the run. A 2 us maximum step and a breakpoint source at every
+   edge left the message in place. An analog CLK with 200 ns edges avoided
+   it but took 566 s of CPU. Output from the logic 10 us after its edge
+   avoided it too, but inject then stopped on "timestep too small" at the
+   enables' change at tt.
+
+Cause
+   The analog steps pass over digital CLK edges. When the logic changed an
+   enable at an edge inside a long step, d_cosim cut the step back to that
+   edge, the shorter step failed to converge, and time went back past the
+   edge that Icarus had already taken.
+
+Fix
+   The deck places a clk_guard (benches/inc/clk_free.inc) for every change
+   of RST_N or a test pin: a pair of breakpoints 5 ns apart at edges 3, 4
+   and 1028 after the change, the edges that move the enables, so that
+   those edges fall on short steps as the analog pulse's did. inject and
+   shortmode then run at tt, ss_cold and ff_hot with no such message: 24 to
+   89 s of CPU a run, inject -0.0967, -0.0812 and -0.1301 dB, short_enter
+   2.76, 1.86 and 12.20 mV (``signoff sim signoff/timbre.toml shortmode
+   inject --corner ss_cold,tt,ff_hot``).
+
 Layout
 ------
 

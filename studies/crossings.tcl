@@ -6,9 +6,10 @@
 set benches {bias_op pair_op leakage prcorner settle_sw tmsw ota_alone cmfb_alone
              ac ota_ol noise loop cm5mv ecg ecg_fast recover startup}
 
-# The power-up benches run at typical at 0, 37 and 70 C as well.
+# The power-up benches run at typical at 0, 37 and 70 C as well, and at
+# fast MOS with fast passives at 1.2 V, 27 C and 1.32 V, 0 C.
 set powerup {ecg ecg_fast recover startup}
-set typical_corners {tt_cold tt_37c tt_hot}
+set powerup_corners {tt_cold tt_37c tt_hot ff_bcs ff_hi_cold_bcs}
 
 set corners {ss_lo_cold ss_hi_cold ss_lo_hot ff_lo_hot ff_hi_cold ss_bcs ff_wcs}
 foreach skew {sf fs} {
@@ -54,7 +55,7 @@ foreach bench $benches {
     puts "== $bench"
     set bench_corners $corners
     if {$bench in $powerup} {
-        set bench_corners [concat $typical_corners $corners]
+        set bench_corners [concat $powerup_corners $corners]
     }
     lassign [run_bench $config $bench $bench_corners] status text
     set seen {}
@@ -112,7 +113,7 @@ array set supply_text {lo "1.08 V" hi "1.32 V"}
 array set heat_text {cold "0 C" hot "70 C"}
 array set passives_text {bcs "fast passives (bcs)" wcs "slow passives (wcs)"
                          rbcs_cwcs "fast resistors, slow capacitors"}
-foreach name [concat $corners $typical_corners] {
+foreach name [concat $corners $powerup_corners] {
     switch -regexp -matchvar parts -- $name {
         {^(ss|ff)_(lo|hi)_(cold|hot)$} {
             lassign $parts - p v t
@@ -126,6 +127,8 @@ foreach name [concat $corners $typical_corners] {
             array set tt_heat {cold "0 C" 37c "37 C" hot "70 C"}
             set text "typical, 1.2 V, $tt_heat([lindex $parts 1]), typical passives (power-up benches)"
         }
+        {^ff_bcs$} { set text "fast MOS, 1.2 V, 27 C, fast passives (bcs) (power-up benches)" }
+        {^ff_hi_cold_bcs$} { set text "fast MOS, 1.32 V, 0 C, fast passives (bcs) (power-up benches)" }
         {^ss_bcs$} { set text "slow MOS, 1.08 V, 0 C, fast passives (bcs)" }
         {^ff_wcs$} { set text "fast MOS, 1.32 V, 70 C, slow passives (wcs)" }
         default    { error "no conditions for the corner $name" }
@@ -139,7 +142,7 @@ puts $file "----"
 puts $file ""
 puts $file "Each row of the configuration that the benches feed, over the"
 puts $file "[llength $corners] corners (the power-up benches ([join $powerup {, }]) at the"
-puts $file "[llength $typical_corners] typical ones too), as signoff printed it; a row not measured at a corner"
+puts $file "[llength $powerup_corners] further ones too), as signoff printed it; a row not measured at a corner"
 puts $file "counts as missed. Rows that the specification or the project"
 puts $file "holds at typical alone ([join $typical_only {, }]) are printed but not"
 puts $file "judged here."

@@ -141,20 +141,26 @@ capacitor network (model_midband), one Cin unit left off side P
 
 ## Commands
 
-- `make tt` runs every bench once at the typical corner through
-  `signoff sim` and prints each bench's CPU time.
+- `make tt` runs every bench of signoff/timbre.toml once at the typical
+  corner through `signoff sim`, prints each bench's CPU time, and ends with
+  the rows that missed or were not measured, the benches that exited
+  non-zero and signoff/pending; it fails if any bench did.
 - `make test` is the test command that CI runs: the Tcl tests (the noise
   integrator, the noise bench's post script, the model's parameters, the
   datasheet table, the layout rule script and the finger merge), the
   logic's reset test and self-checking bench in Icarus, the layout rules on
   the five drawn cells, then `signoff run` on every configuration in
-  signoff/, then signoff/pending.
+  signoff/, side by side with a log each in build/signoff_logs/, then
+  signoff/pending.
 - `make flow` takes tm_ctrl through the stock OpenROAD flow
   (flow/run_flow.sh); signoff's flow bench runs the same script.
-- `make crossings` runs the block benches and the AC benches at the
-  crossings of the specification's ranges, the skewed MOS corners among
-  them, and writes doc/crossings.rst (studies/crossings.tcl);
-  `make mismatch` runs 300 samples of cmrr, inject and ac at tt and writes
+- `make crossings` runs the block benches, the AC benches and cm5mv at the
+  24 crossings of the specification's ranges, the skewed MOS corners among
+  them, and the power-up benches (ecg, ecg_fast, recover, startup) there
+  and at typical at 0, 37 and 70 C and fast MOS with fast passives at
+  1.2 V, 27 C and 1.32 V, 0 C, and writes doc/crossings.rst
+  (studies/crossings.tcl); `make mismatch` runs 300 samples of cmrr_ac
+  (CMRR at 50 Hz from AC analyses), inject and ac at tt and writes
   doc/mismatch.rst (studies/mismatch_report.tcl); `make records` runs the
   long records on the model and writes doc/records.rst
   (model/model_records.tcl). None of them runs in CI.
