@@ -123,14 +123,16 @@ rtltest: $(BUILD)/tm_ctrl_tb.vvp $(BUILD)/tm_ctrl_check.vvp
 
 # The configurations run side by side, each with its own log; every exit
 # status is checked once all have ended. timbre starts first, as the longest.
+# SIGNOFF_J (for example -j 2) bounds each run's cores.
 SIGNOFF_LOGS := $(BUILD)/signoff_logs
+SIGNOFF_J    ?=
 RUN_ORDER    := $(filter %/timbre.toml,$(RUNS)) $(filter-out %/timbre.toml,$(RUNS))
 
 signoff: all
 	@mkdir -p $(SIGNOFF_LOGS); jobs=""; \
 	for c in $(RUN_ORDER); do \
 	    name=$$(basename $$c .toml); \
-	    signoff run $$c > $(SIGNOFF_LOGS)/$$name.log 2>&1 & \
+	    signoff run $(SIGNOFF_J) $$c > $(SIGNOFF_LOGS)/$$name.log 2>&1 & \
 	    jobs="$$jobs $$!:$$name"; \
 	    echo "== signoff run $$c started"; \
 	done; \

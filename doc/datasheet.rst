@@ -292,13 +292,18 @@ TopMetal2 input lines are not among the layers drawn.
 -----------------------------------
 
 Three studies run outside CI, each with its record in doc/.
-``make crossings`` (doc/crossings.rst) runs the block benches and the AC
-benches at 24 crossings of the specification's ranges: the slow and fast
-MOS corners at the supply and temperature ends, and the skewed corners sf
-and fs at every pairing of supply end and temperature end, with the
-passives at either end and the one case of fast resistors with slow
-capacitors. ``make mismatch`` (doc/mismatch.rst) runs 300 samples of the
-cmrr, inject and ac benches at tt with seeds other than CI's. ``make
+``make crossings`` (doc/crossings.rst) runs the block benches, the AC
+benches and cm5mv at 24 crossings of the specification's ranges: the slow
+and fast MOS corners at the supply and temperature ends, and the skewed
+corners sf and fs at every pairing of supply end and temperature end, with
+the passives at either end and the one case of fast resistors with slow
+capacitors. The power-up benches (ecg, ecg_fast, recover, startup) run
+there too, and at typical at 0, 37 and 70 C and at fast MOS with fast
+passives at 1.2 V, 27 C and 1.32 V, 0 C. ``make mismatch``
+(doc/mismatch.rst) runs 300 samples of the cmrr_ac, inject and ac benches
+at tt with seeds other than CI's; cmrr_ac reads the CMRR at 50 Hz from AC
+analyses at each sample's operating point, while CI's 30 samples keep the
+transient cmrr bench. ``make
 records`` (doc/records.rst) runs the long records on the model.
 
 The main figures of the studies are listed below, each with the run that
