@@ -788,6 +788,29 @@ Fix
    2.76, 1.86 and 12.20 mV (``signoff sim signoff/timbre.toml shortmode
    inject --corner ss_cold,tt,ff_hot``).
 
+65. The second ECG record falls below 39.5 dB at fast MOS, 1.08 V, 70 C
+-----------------------------------------------------------------------
+
+Seen
+   ecg_fast gives 39.492 dB at ff, 1.08 V, 70 C with typical passives and
+   39.525 dB at ff, 1.32 V, 70 C with slow passives, against 39.804 dB at
+   tt; the first record gives 39.581 and 39.602 dB there (``signoff sim
+   studies/timbre_crossings.toml ecg ecg_fast --corner
+   ff_bcs,ff_hi_cold_bcs,ff_lo_hot,ff_wcs``). The row function_tt_fast is
+   held at tt, so only the crossings study judges these corners.
+
+Cause
+   The second record carries 0.15 mV of baseline wander at 0.5 Hz, a tenth
+   of its R wave, and the high-pass corner is near 0.33 Hz at 70 C, so the
+   least-squares fit sees the wander low. The same deck with the wander
+   taken out of the record gives 39.577 dB at ff, 1.08 V, 70 C (a copy of
+   the run folder with another record, not committed).
+
+Fix
+   None yet. The record stays as written; the corner at 70 C is the
+   design's, and the row's miss at that crossing stands in
+   doc/crossings.rst once the study runs.
+
 Layout
 ------
 

@@ -208,15 +208,42 @@ timbre_afe ties CH2_ON to VSS until the second channel exists.
 
 ## Run times
 
-The benches with a running CLK are the longest: shortmode 11 to 15 min of
-CPU a corner (about 2,300 edges at 32.768 kHz), inject 4 to 7 min a run
-(the 1028-edge count), from `signoff sim signoff/timbre.toml BENCH
---corner C`. The whole CI run (.ci/run on a clean clone with an empty
-HOME) took 1,722 s of wall time on 8 cores on 2026-12-25, the layout
-build, the flow and the six planted faults included; `signoff run
-signoff/timbre.toml` alone took about 20 min of it. Outside CI, `make
-crossings` took 8 min of wall time (55 min of CPU) and `make records` 6
-min.
+The clocked benches take the free-running CLK as a digital source into the
+logic's co-simulation (benches/inc/clk_free.inc); an analog pulse made
+every CLK edge a pair of breakpoints. The table below gives the CPU time of
+each bench over its runs in CI (each row's own corners, samples and
+parameter values), from the run folders of `signoff sim -j 3
+signoff/timbre.toml BENCH ...` with every bench named, on 2026-12-25:
+2,752 s of CPU in all, 945 s of wall time on 3 cores. With the analog CLK
+pulse one inject run took 317 s and one shortmode run 678 s at tt.
+
+| bench | runs | CPU | longest run |
+|---|---|---|---|
+| cmrr | 30 samples | 534 s | 20 s |
+| inject | 9 | 469 s | 89 s, ss_cold |
+| tran | 9 | 362 s | 83 s, ss_cold |
+| recover | 3 | 252 s | 175 s, ss_cold |
+| cmstep | 9 | 173 s | 39 s, ss_cold |
+| shortmode | 3 | 157 s | 91 s, ss_cold |
+| model | 3 | 153 s | 60 s, ss_cold |
+| overload | 3 | 101 s | 64 s, ss_cold |
+| tmsw | 3 | 83 s | 28 s, ss_cold |
+| cm5mv | 3 | 81 s | 46 s, ss_cold |
+| loop | 3 | 78 s | 30 s, ss_cold |
+| ac | 6 | 75 s | 16 s |
+| flow | 1 | 55 s | 55 s |
+| noise | 3 | 54 s | 21 s |
+| ota_ol | 3 | 49 s | 19 s |
+| supply | 3 | 46 s | 34 s, ss_cold |
+| ecg, ecg_fast | 1 each | 30 s | 16 s |
+| the rest | | 40 s | |
+
+`make signoff` runs the configurations side by side. The whole CI run
+(.ci/run) has not been timed with these benches; before them it took
+1,722 s of wall time on 8 cores, `signoff run signoff/timbre.toml` about
+20 min of it. Outside CI, `make crossings` took 8 min of wall time (55 min
+of CPU) before the power-up benches and cm5mv joined it, and `make
+records` 6 min.
 
 ## Documents
 
