@@ -36,17 +36,17 @@ echo "cm_rest_mv = $&cm_rest_mv"
 
 * differential gain at 50 Hz
 ac lin 1 50 50
-let dm_gain = mag(v(outp) - v(outn))
-let dm_gain_db = db(dm_gain[0])
+let dm_gain_db = db(mag(v(outp) - v(outn)))
+echo "dm_gain_db = $&dm_gain_db"
+set dm_db = $&dm_gain_db
 
-* common mode to differential at 50 Hz
+* common mode to differential at 50 Hz; the differential figure is carried
+* in a variable, since the second analysis makes a new plot
 alter @vsigp[acmag] = 0
 alter @vsign[acmag] = 0
 alter @vbody[acmag] = 1
 ac lin 1 50 50
-let cm_gain = mag(v(outp) - v(outn))
-let cmrr_db = dm_gain_db - db(cm_gain[0])
-echo "dm_gain_db = $&dm_gain_db"
+let cmrr_db = $dm_db - db(mag(v(outp) - v(outn)))
 echo "cmrr_db = $&cmrr_db"
 .endc
 .end

@@ -811,6 +811,30 @@ Fix
    design's, and the row's miss at that crossing stands in
    doc/crossings.rst once the study runs.
 
+66. The power-up transient failed at its first point in a mismatch sample
+------------------------------------------------------------------------
+
+Seen
+   In ``signoff sim studies/timbre_mismatch.toml cmrr_ac inject ac --corner
+   tt --samples 2 --seed 1`` the ac bench's power-up stopped with
+   "Timestep too small; initial timepoint: trouble with node vdd" in
+   sample 2, and nothing was measured.
+
+Cause
+   The tran line ``tran 10u 3m uic`` makes the first time point 1 us, and
+   from every node at 0 V, with VCM and the body already at 0.5 V, Newton
+   found no solution there for that draw of mismatch.
+
+Fix
+   ``tran 1u 3m 0 10u uic`` in settle_op.ctl: the first point is 0.1 us
+   and the maximum step stays 10 us. The same sample then
+   gives 39.8925 dB, settle_mv 0.99 mV, in 12.6 s of CPU as before. Ramping
+   VCM and the body with the supply also cured it (settle_mv 1.03 mV) but
+   would have changed frontend.inc for every bench; a 1 us maximum step
+   cured it at 19.9 s. ota_noise.sp keeps ``tran 10u 3m uic``: with the
+   0.1 us first point its power-up took 141,388 points (775 s) at ss_cold,
+   where XP and XN hang on 1000 TOhm.
+
 Layout
 ------
 

@@ -6,8 +6,10 @@
 * reset at power-up leaves the macro. A DC solve of the settle state failed
 * outright at slow NMOS, fast PMOS, 1.08 V, 0 C with fast passives.
 
-* power-up, 2 ms of settle state after the ramp
-tran 10u 3m uic
+* power-up, 2 ms of settle state after the ramp; the 1 us step of the tran
+* line makes the first time point 0.1 us, as a 1 us first point failed in
+* one mismatch sample at tt
+tran 1u 3m 0 10u uic
 let last = length(time) - 1
 let ns_xp = v(xdut.fbp)[last]
 let ns_xn = v(xdut.fbn)[last]
