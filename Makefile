@@ -23,6 +23,7 @@ BENCHES    := ac ota_ol noise cmrr loop startup supply inject tran ecg ecg_fast 
 DRAWN      := ota cmfb bias tmsw capnet
 CONFIGS    := $(wildcard signoff/*.toml)
 RUNS       := $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFF_J  ?=
 
 .PHONY: all logic netlists layout extracted rules tt test tcltest rtltest signoff \
         pending crossings mismatch pictures clean model records flow datasheet
@@ -94,7 +95,8 @@ pictures: layout
 	done
 
 # Every bench runs, a miss or a failed run included; the misses and the
-# pending list close the output, and the target then fails.
+# pending list close the output, and the target then fails. SIGNOFF_J bounds
+# the cores of each signoff command here too.
 TT_BENCHES := $(BENCHES) shortmode pair_op settle_sw ota_noise model tmreset logic flow
 
 tt: all
@@ -102,7 +104,7 @@ tt: all
 	for b in $(TT_BENCHES); do \
 	    echo "== $$b"; \
 	    TIMEFORMAT="cpu $$b: %U s user, %S s sys, %R s wall"; \
-	    time signoff sim signoff/timbre.toml $$b --corner tt \
+	    time signoff sim $(SIGNOFF_J) signoff/timbre.toml $$b --corner tt \
 	        --out $(BUILD)/tt/$$b 2>&1 | tee $(BUILD)/tt/$$b.log; \
 	    [ $$? -eq 0 ] || missed="$$missed $$b"; \
 	done; \
@@ -125,7 +127,6 @@ rtltest: $(BUILD)/tm_ctrl_tb.vvp $(BUILD)/tm_ctrl_check.vvp
 # status is checked once all have ended. timbre starts first, as the longest.
 # SIGNOFF_J (for example -j 2) bounds each run's cores.
 SIGNOFF_LOGS := $(BUILD)/signoff_logs
-SIGNOFF_J    ?=
 RUN_ORDER    := $(filter %/timbre.toml,$(RUNS)) $(filter-out %/timbre.toml,$(RUNS))
 
 signoff: all

@@ -145,6 +145,8 @@ capacitor network (model_midband), one Cin unit left off side P
   corner through `signoff sim`, prints each bench's CPU time, and ends with
   the rows that missed or were not measured, the benches that exited
   non-zero and signoff/pending; it fails if any bench did.
+  `SIGNOFF_J="-j 3"` bounds the cores that each signoff command takes,
+  here and in `make signoff`.
 - `make test` is the test command that CI runs: the Tcl tests (the noise
   integrator, the noise bench's post script, the model's parameters, the
   datasheet table, the layout rule script and the finger merge), the
