@@ -1,12 +1,13 @@
 *------------------------------------------------------------------------------
-* normal.inc  normal mode, solved from the settle state
+* normal.inc  normal mode, solved from a power-up in the settle state
 *------------------------------------------------------------------------------
 * benches/inc/settle_op.ctl first powers the macro up from 0 V with SETTLE
 * asserted (settle = 1), as a reset leaves it, copies the levels reached into
 * the nodesets, clears settle and solves the operating point from there with
 * no transient fallback. The deck's supply is benches/inc/supply_ramp.inc:
-* its DC value is {vdd} and its ramp is seen by the transient alone. A summing node is then where its pseudo-resistor balances the
-* leakage of its settle switch and diode, which the deck prints as settle_mv.
+* its DC value is {vdd} and its ramp is seen by the transient alone. A
+* summing node is then where its pseudo-resistor balances the leakage of
+* its settle switch and diode, which the deck prints as settle_mv.
 *
 * At 0 C the pseudo-resistors conduct tens of fS and the input devices' gate
 * currents carry rounding noise near 2e-18 A, so Newton's last steps on XP
