@@ -677,7 +677,7 @@ Cause
 Fix
    None yet; the row stays on signoff/pending.
 
-40. The passband sloped by 0.2 dB below 100 Hz
+33. The passband sloped by 0.2 dB below 100 Hz
 ----------------------------------------------
 
 Seen
@@ -723,12 +723,12 @@ Fix
    which lowers the high-pass corner at ff_hot from 0.34 to 0.21 Hz. The
    impulse rows are met at all five 37 C corners.
 
-41. The network's bench could not see coupling from the feedback node
+34. The network's bench could not see coupling from the feedback node
 ---------------------------------------------------------------------
 
 Seen
    ``signoff sim signoff/capnet.toml capnet_ratio`` printed Cfb 401.99 fF and
-   Cin/Cfb 99.951 a side with the shelf of failure 40 in place, and the
+   Cin/Cfb 99.951 a side with the shelf of failure 33 in place, and the
    channel model took that ratio.
 
 Cause
@@ -742,7 +742,7 @@ Fix
    100 Hz, with rows of 2 fF either way. Cin/Cfb is read from the same
    output current at 10 Hz, so the channel model follows any shelf left.
 
-42. The quiet node's resistors broke Rppd.a at their bends
+35. The quiet node's resistors broke Rppd.a at their bends
 ----------------------------------------------------------
 
 Seen
@@ -758,7 +758,7 @@ Fix
    XRQP is 20 fingers of 38.02 um and XRQN 18 fingers of 42.31 um, each with
    its whole ring. DRC finds nothing and LVS matches.
 
-43. The ECG bench stopped in its supply ramp with the quiet node
+36. The ECG bench stopped in its supply ramp with the quiet node
 ---------------------------------------------------------------
 
 Seen
@@ -778,7 +778,7 @@ Fix
    CPU); short steps through power-up in the benches that ramp the supply
    cover it.
 
-50. The control tail's share moved with supply and corner
+37. The control tail's share moved with supply and corner
 ---------------------------------------------------------
 
 Seen
@@ -805,11 +805,11 @@ Fix
    the tails do. XMPL then matched XMT to 0.05% at tt, ss_cold and ff_hot, and
    cm_rest became 1.9, 5.1 and 6.4 mV at tt, ss_cold and ff_hot.
 
-51. Gate tunnelling on the load bias at ff_hot
+38. Gate tunnelling on the load bias at ff_hot
 ----------------------------------------------
 
 Seen
-   Once the CMFB's REF copy was cascoded (failure 52), cm_rest on the
+   Once the CMFB's REF copy was cascoded (failure 39), cm_rest on the
    schematics was 0.9 mV at tt, 3.1 mV at ss_cold and 13.5 mV at ff_hot,
    the output CM below VCM.
 
@@ -827,11 +827,11 @@ Fix
    that would draw no gate current were not tried, since their flicker
    noise and headroom would need the noise budget redone.
 
-52. The CMFB's REF copy ran off its diode's drain voltage
+39. The CMFB's REF copy ran off its diode's drain voltage
 ---------------------------------------------------------
 
 Seen
-   With the 1:1 REF copy and the pair replica of failure 50, the copy into
+   With the 1:1 REF copy and the pair replica of failure 37, the copy into
    VCMFB carried 0.7 to 1.4% less than REF over the corners.
 
 Cause
@@ -850,7 +850,7 @@ Fix
 Attempts
    A cascode of the REF diode's own (XMRC, 4/4 um, gate VB) gave the copy
    within 0.1% at tt and ss_cold and 0.7% high at ff_hot, but the loop
-   bench then lost its operating point at a crossing (failure 55). With
+   bench then lost its operating point at a crossing (failure 42). With
    4/1 um cascodes the copy was 0.8% high at ff_hot and cm_rest 14.2 mV
    there; a wider XMCB (4/4 um), which lowered VB by 76 to 83 mV, took the
    self-cascodes out of saturation and gave a copy 2.5% high and 13.7 mV at
@@ -858,13 +858,13 @@ Attempts
    0.7 to 1.6% low, and on the schematics the output CM over 30 mismatch
    samples reached 17.1 mV.
 
-53. The output CM at full swing at the skewed hot crossings
+40. The output CM at full swing at the skewed hot crossings
 -----------------------------------------------------------
 
 Seen
    cm_dev_mv of cm5mv.sp was 55.4 mV at sf, 1.08 V, 70 C with fast
    resistors and slow capacitors and 35.4 mV at sf, 1.32 V, 70 C with slow
-   resistors and fast capacitors (limit 30 mV). After failures 50 to 52,
+   resistors and fast capacitors (limit 30 mV). After failures 37 to 39,
    with the REF diode still cascoded and 1/4 um feet, it was 36.1 and
    24.9 mV on the extracted blocks.
 
@@ -880,18 +880,18 @@ Cause
 
 Fix
    No change was aimed at it. With the REF mirrors and the copy's cascode
-   of failures 52 and 54 the figure is 24.0 mV at the first crossing
+   of failures 39 and 41 the figure is 24.0 mV at the first crossing
    (``signoff sim studies/timbre_crossings.toml cm5mv --corner
    sf_lo_hot_rbcs_cwcs``) and 16.7 mV at the second, which the study does
    not hold and was run from a scratch configuration that adds it; at
    tt, ss_cold and ff_hot it is 1.1, 5.6 and 9.4 mV. The feedback nodes
    still meet ground at the low peaks, so the margin rests on the DDA.
 
-54. The REF copy's mismatch set the output CM's spread
+41. The REF copy's mismatch set the output CM's spread
 ------------------------------------------------------
 
 Seen
-   Failure 32: cm_rest_mc reached 19.8 mV. On the structure of failures 50
+   Failure 32: cm_rest_mc reached 19.8 mV. On the structure of failures 37
    and 51, 30 samples of the ac bench on the schematics (``signoff sim
    signoff/timbre.toml ac --corner tt --samples 30 --seed 1 --schematic``,
    with the OTA's and CMFB's copy ratios printed in a copy of the bench) put
@@ -906,7 +906,7 @@ Cause
 
 Fix
    The REF mirrors (XMR, XMS, XMY, XMQ) have 2.5/10 um feet under 4/4 um
-   heads, with the copy's cascode biased as in failure 52. On the
+   heads, with the copy's cascode biased as in failure 39. On the
    schematics the output CM is then 4.7 mV a sigma and 12.2 mV at worst.
    On the extracted blocks cm_rest_mc reads 0.06 to 11.3 mV (sample 2) and
    cmrr at least 73.0 dB (``signoff sim signoff/timbre.toml cmrr --corner
@@ -915,7 +915,7 @@ Fix
 Attempts
    Each on the schematics over the same 30 samples (sigma and worst of the
    output CM), the first four with the REF diode under a cascode of its own
-   (failure 55):
+   (failure 42):
 
    ======================================================= ======= =======
    change                                                   sigma   worst
@@ -933,7 +933,7 @@ Attempts
    halved the copy's spread to 0.5%, but what is left comes from the OTA's
    copies, and the output CM at ff_hot moved to 9.4 mV.
 
-55. The loop bench lost its operating point with a cascoded REF diode
+42. The loop bench lost its operating point with a cascoded REF diode
 ---------------------------------------------------------------------
 
 Seen
@@ -952,11 +952,169 @@ Cause
 
 Fix
    The REF diode has no cascode; the copy's cascode is biased from a
-   replica of the diode (failure 52). The bench then solves that crossing
+   replica of the diode (failure 39). The bench then solves that crossing
    (pm_cm 55.4 deg). One of the ac bench's 30 mismatch samples (``signoff
    sim signoff/timbre.toml ac --corner tt --samples 30 --seed 1``, sample
    10008) still finds no normal-mode operating point; the cmrr bench's 30
    samples all solve.
+
+43. The ECG record stopped on a time step through power-up
+---------------------------------------------------------
+
+Seen
+   ecg.sp stopped with "timestep too small ... trouble with node vdd" near
+   0.6 ms of its 1 ms supply ramp at tt at 37 C, at two fast-MOS corners
+   with fast passives, and at ss_cold when another record was fed in.
+
+Cause
+   The ramp was a two-point PWL and the tran line allowed 0.5 ms steps, so
+   nothing held the step short while the blocks started.
+
+Fix
+   Every bench that ramps the supply (ecg, ecg_fast, recover, startup) takes
+   its ramp from benches/inc/supply_ramp.inc, 100 PWL points typed out by
+   benches/supply_ramp.tcl; each point is a breakpoint, so the step stays
+   below a hundredth of the ramp until it ends. ecg then gives 39.757 dB at
+   tt at 37 C and 39.914 dB at ss_cold, and the second record (ecg_fast)
+   39.763 and 39.913 dB (``signoff sim studies/timbre_crossings.toml ecg
+   --corner tt_37c``, ``signoff sim signoff/timbre.toml ecg --corner
+   ss_cold``).
+
+44. The logic's co-simulation ran once a process
+------------------------------------------------
+
+Seen
+   A second transient after ``reset`` in the ecg deck, meant for a second
+   record, printed "This VVP simulation has already run and can not be
+   reused" and a gain of -68 dB.
+
+Cause
+   Icarus's runtime, loaded by d_cosim, starts one simulation a process.
+
+Fix
+   Each record has its own deck (benches/ecg.sp, benches/ecg_fast.sp) on
+   one include, benches/inc/ecg_run.inc, and the second record has its own
+   row, function_tt_fast.
+
+45. The AC benches found no operating point at one crossing
+-----------------------------------------------------------
+
+Seen
+   At slow NMOS, fast PMOS, 1.08 V, 0 C with fast passives (crossing
+   sf_lo_cold_bcs) the ac, ota_ol and noise benches stopped in their first
+   solve, so eight rows were not measured there.
+
+Cause
+   settle_op.ctl started its settle-state transient from a DC solve of the
+   whole macro with SETTLE asserted. Newton, gmin and source stepping and
+   the transient fallback all failed in that solve, although the macro
+   itself powers up at that corner.
+
+Fix
+   settle_op.ctl powers the macro up from 0 V instead: the supply ramps over
+   1 ms in the PWL steps of supply_ramp.inc (whose DC value is the full
+   supply, for the solves that follow), SETTLE follows the supply, and the
+   transient runs to 3 ms. The nodesets of the normal-mode solve come from
+   its end. At sf_lo_cold_bcs the ac bench gives 39.898 dB, ota_gain
+   88.64 dB, noise 1.808 uVrms and settle_mv 1.73 mV, and the model bench
+   runs there; at tt, ss_cold and ff_hot settle_mv is 0.94, 3.07 and
+   0.11 mV with the other figures as before.
+
+46. The free-running CLK cost most of CI's time
+-----------------------------------------------
+
+Seen
+   One inject run took 317 s of CPU at tt and one shortmode run 678 s, for
+   1,028 and about 2,300 CLK edges.
+
+Cause
+   CLK was an analog pulse with 5 ns edges. Each edge is a pair of
+   breakpoints 5 ns apart, and the step had to grow back from a fraction of
+   a nanosecond twice a period.
+
+Fix
+   The free-running CLK enters the logic as a digital source
+   (benches/inc/clk_free.inc, with the guard of failure 47): inject takes
+   40 to 45 s a run at tt and shortmode 39 s, with the same figures
+   (inject -0.096669 dB, shortmode 2.761 and 2.787 mV at tt) and SETTLE
+   falling on edge 1028 as before. The benches with a few edges keep the
+   analog pin (benches/inc/clk_pin.inc).
+
+47. The digital CLK reversed the logic's time
+---------------------------------------------
+
+Seen
+   shortmode at ss_cold with the digital CLK printed "Error: time reversal
+   (0.001095010765->0.001093374597) in Icarus Shim VPI!" on the edge that
+   closes the short switches (edge 4 after TM_SHORT rose), and signoff
+   voided the run. A 2 us maximum step and a breakpoint source at every
+   edge left the message in place. An analog CLK with 200 ns edges avoided
+   it but took 566 s of CPU. Output from the logic 10 us after its edge
+   avoided it too, but inject then stopped on "timestep too small" at the
+   enables' change at tt.
+
+Cause
+   The analog steps pass over digital CLK edges. When the logic changed an
+   enable at an edge inside a long step, d_cosim cut the step back to that
+   edge, the shorter step failed to converge, and time went back past the
+   edge that Icarus had already taken.
+
+Fix
+   The deck places a clk_guard (benches/inc/clk_free.inc) for every change
+   of RST_N or a test pin: a pair of breakpoints 5 ns apart at edges 3, 4
+   and 1028 after the change, the edges that move the enables, so that
+   those edges fall on short steps as the analog pulse's did. inject and
+   shortmode then run at tt, ss_cold and ff_hot with no such message: 24 to
+   89 s of CPU a run, inject -0.0967, -0.0812 and -0.1301 dB, short_enter
+   2.76, 1.86 and 12.20 mV (``signoff sim signoff/timbre.toml shortmode
+   inject --corner ss_cold,tt,ff_hot``).
+
+48. The second ECG record falls below 39.5 dB at fast MOS, 1.08 V, 70 C
+-----------------------------------------------------------------------
+
+Seen
+   ecg_fast gives 39.492 dB at ff, 1.08 V, 70 C with typical passives and
+   39.525 dB at ff, 1.32 V, 70 C with slow passives, against 39.804 dB at
+   tt; the first record gives 39.581 and 39.602 dB there (``signoff sim
+   studies/timbre_crossings.toml ecg ecg_fast --corner
+   ff_bcs,ff_hi_cold_bcs,ff_lo_hot,ff_wcs``). The row function_tt_fast is
+   held at tt, so only the crossings study judges these corners.
+
+Cause
+   The second record carries 0.15 mV of baseline wander at 0.5 Hz, a tenth
+   of its R wave, and the high-pass corner is near 0.33 Hz at 70 C, so the
+   least-squares fit sees the wander low. The same deck with the wander
+   taken out of the record gives 39.577 dB at ff, 1.08 V, 70 C (a copy of
+   the run folder with another record, not committed).
+
+Fix
+   None yet. The record stays as written; the corner at 70 C is the
+   design's, and the row's miss at that crossing stands in
+   doc/crossings.rst once the study runs.
+
+49. The power-up transient failed at its first point in a mismatch sample
+------------------------------------------------------------------------
+
+Seen
+   In ``signoff sim studies/timbre_mismatch.toml cmrr_ac inject ac --corner
+   tt --samples 2 --seed 1`` the ac bench's power-up stopped with
+   "Timestep too small; initial timepoint: trouble with node vdd" in
+   sample 2, and nothing was measured.
+
+Cause
+   The tran line ``tran 10u 3m uic`` makes the first time point 1 us, and
+   from every node at 0 V, with VCM and the body already at 0.5 V, Newton
+   found no solution there for that draw of mismatch.
+
+Fix
+   ``tran 1u 3m 0 10u uic`` in settle_op.ctl: the first point is 0.1 us
+   and the maximum step stays 10 us. The same sample then
+   gives 39.8925 dB, settle_mv 0.99 mV, in 12.6 s of CPU as before. Ramping
+   VCM and the body with the supply also cured it (settle_mv 1.03 mV) but
+   would have changed frontend.inc for every bench; a 1 us maximum step
+   cured it at 19.9 s. ota_noise.sp keeps ``tran 10u 3m uic``: with the
+   0.1 us first point its power-up took 141,388 points (775 s) at ss_cold,
+   where XP and XN hang on 1000 TOhm.
 
 Layout
 ------

@@ -1,9 +1,15 @@
 *------------------------------------------------------------------------------
-* settle_op.ctl  settle state, then the normal-mode operating point
+* settle_op.ctl  power-up in the settle state, then normal mode
 *------------------------------------------------------------------------------
+* The settle state is reached by a transient from every node at 0 V, the
+* supply ramping over 1 ms in 100 PWL steps and SETTLE following it, as a
+* reset at power-up leaves the macro. A DC solve of the settle state failed
+* outright at slow NMOS, fast PMOS, 1.08 V, 0 C with fast passives.
 
-* settle state, 1 ms from its first solution
-tran 10u 1m
+* power-up, 2 ms of settle state after the ramp; the 1 us step of the tran
+* line makes the first time point 0.1 us, as a 1 us first point failed in
+* one mismatch sample at tt
+tran 1u 3m 0 10u uic
 let last = length(time) - 1
 let ns_xp = v(xdut.fbp)[last]
 let ns_xn = v(xdut.fbn)[last]
