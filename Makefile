@@ -133,7 +133,8 @@ signoff: all
 	@mkdir -p $(SIGNOFF_LOGS); jobs=""; \
 	for c in $(RUN_ORDER); do \
 	    name=$$(basename $$c .toml); \
-	    signoff run $(SIGNOFF_J) $$c > $(SIGNOFF_LOGS)/$$name.log 2>&1 & \
+	    ( TIMEFORMAT="cpu signoff/$$name.toml: %U s user, %S s sys, %R s wall"; \
+	      time signoff run $(SIGNOFF_J) $$c ) > $(SIGNOFF_LOGS)/$$name.log 2>&1 & \
 	    jobs="$$jobs $$!:$$name"; \
 	    echo "== signoff run $$c started"; \
 	done; \

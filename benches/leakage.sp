@@ -44,8 +44,10 @@ XLV   DRN   GLV   SLV   SLV   sg13_lv_pmos w=400u l=4u ng=40
 * at ss_cold Newton found no solution with them alone, only the transient
 * fallback, which left 0.1 pA of gmin current in the reading; rshunt puts
 * 1e-16 S from every node to ground, which adds 1e-5 pA at 0.1 V to the
-* figure and lets the solve converge.
-.options method=gear abstol=1e-17 rshunt=1e16
+* figure and lets the solve converge. At the cold fast-NMOS, slow-PMOS
+* crossings the solve still ends in the transient operating point, where
+* the default gmin of 1 pS read as 0.1 pA on the gate, so gmin is 1e-18 S.
+.options method=gear abstol=1e-17 rshunt=1e16 gmin=1e-18
 .nodeset v(xnet.prp1)=0.1 v(xnet.prp2)=0.1 v(xnet.prn1)=0.1 v(xnet.prn2)=0.1
 
 .control

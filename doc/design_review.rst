@@ -5,8 +5,10 @@ The project's review table. Part A holds the nine faults that a review of the
 plan found before the first netlist; the architecture already carried their
 fixes. Part B holds the cases of a second reading of the plan, each checked
 here by the shortest run that shows it, part C the cases of a review of the
-first cut, and part D those of a review of the signed macro run outside its
-corners. "Covered by" names the row and bench; the figures are from
+first cut, part D those of a review of the signed macro run outside its
+corners, and part F those of a review of the whole macro drawn. Part E is
+kept for the plan of the chopper-stabilised second channel, whose cases
+are entered with that channel. "Covered by" names the row and bench; the figures are from
 ``signoff run signoff/timbre.toml`` (``make test``) of 2026-12-25, with the
 OTA and the CMFB extracted and the other blocks on their schematics, worst
 over tt, ss_cold and ff_hot unless stated.
@@ -262,8 +264,9 @@ covers it; the figures are from the runs named in doc/datasheet.rst.
        were drawn in a line without dummies, and no mismatch run printed it.
      - medium
      - The sense devices are a common-centroid quad with dummies; the REF
-       copy is cascoded and widened and a VCM-gated trim stack balances the
-       OTA's copy errors over supply and corner.
+       copy is cascoded and widened, and a VCM-gated PMOS stack fed VCMFB a
+       compensating current; case 27 of part F removed the stack and its
+       cause.
      - rows cm_rest at every corner and cm_rest_mc over the 30 samples of
        the cmrr bench; the 300 samples of ``make mismatch`` print it too.
    * - 19
@@ -294,3 +297,99 @@ covers it; the figures are from the runs named in doc/datasheet.rst.
        stays in signoff/pending.
      - rows startup, function, op_*; ``make netlists`` in CI.
 
+F. Cases of the review of the whole macro drawn
+-----------------------------------------------
+
+With all five analog blocks drawn and extracted, a reader with no part in
+the design read the netlists, layout scripts, benches and waveforms, and
+independent decks went past the signed corners: an impulse deck of its own
+at 37 C, a dynamical ECG model, more crossings of MOS, passives, supply and
+temperature, and another mismatch seed. The figures of the fixes are from
+``signoff sim`` runs of one bench at one corner, as doc/failures.rst gives
+them; the rows' figures are in doc/figures.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 25
+     - The passband is not flat. The pseudo-resistor stacks' wells sit on
+       the feedback node, and a middle-node line runs beside the FB line,
+       so the stacks' middle nodes follow the output and couple across
+       Cfb, more so at low frequency: 39.614 dB at 10 Hz at ff_hot against
+       a 39.852 dB peak. The peak-reading gain row cannot see it, and it
+       causes both impulse misses at 37 C.
+     - high
+     - The first stage's well stays on the feedback node, the later
+       stages' wells go to a quiet node FBCM that two rppd hold at the
+       middle of FBP and FBN, and the FB line is moved 5 um clear of the
+       middle-node line (failure 33).
+     - rows flatness_10hz and flatness_100hz (within 0.05 dB of the gain
+       at 1 kHz) at every corner, flatness_1hz at tt; impulse_displacement,
+       impulse_slope and impulse_height of signoff/timbre_37c.toml at tt,
+       ss, ff, sf and fs; the passband curve in the datasheet.
+   * - 26
+     - benches/capnet_ratio.sp held FBP at AC ground, so coupling from the
+       feedback side counted as capacitance to ground, and the model took
+       a ratio that carried no shelf.
+     - medium-high
+     - The bench drives FBP and FBN with the outputs at the followers'
+       gain and prints the coupling across each Cfb at 1, 10 and 100 Hz;
+       the model takes Cin/Cfb from the same current (failure 34).
+     - capnet's rows coupling_p_1hz to coupling_n_100hz (at
+       most 2 fF) at every corner; model_gain.
+   * - 27
+     - A sixteen-device VCM-gated PMOS stack fed VCMFB a current that
+       followed supply, threshold and temperature, and cancelled an error
+       whose cause stood: the fixed tail's VSD moved from 0.28 to 0.69 V
+       over the corners while the load-bias copy's did not.
+     - medium
+     - The load-bias copy feeds its diode stack through a replica of the
+       input pair gated from FBP and FBN, so its drain sits where the
+       tails' drains do; the load bias is 3 uA so that the loads' gate
+       tunnelling takes a smaller share; the CMFB's REF copy is 1:1 under
+       a cascode biased from a replica of the REF diode; the stack is gone
+       from the netlist and the drawing (failures 37 to 39, 42).
+     - rows cm_rest at every corner, cm_rest_mc over the 30 samples of the
+       cmrr bench; cm_rest at every crossing of the study.
+   * - 28
+     - The ecg bench stopped with "timestep too small" in its supply ramp
+       at tt, 37 C, at two ff crossings with fast passives, and at ss_cold
+       with another record, because its tran line allowed 0.5 ms steps
+       across a 1 ms ramp.
+     - medium
+     - Every bench that ramps the supply takes it from
+       benches/inc/supply_ramp.inc, 100 PWL points typed out by
+       benches/supply_ramp.tcl, each a breakpoint; a second ECG record of
+       the project's own (tests/cases/ecg_record_fast.pwl, 115 beats a
+       minute) runs in benches/ecg_fast.sp (failures 36, 43 and 44).
+     - rows function_tt and function_tt_fast; the crossings study runs
+       ecg, ecg_fast, recover and startup at every crossing and at tt at
+       0, 37 and 70 C (doc/crossings.rst).
+   * - 29
+     - At sf, 1.08 V, 0 C with fast passives the ac, ota_ol and noise
+       benches found no operating point, so eight rows were not measured
+       there.
+     - medium
+     - The AC, noise and loop benches and the model bench's decks power
+       the macro up from 0 V in the settle state and take their nodesets
+       from the end of that transient (benches/inc/settle_op.ctl, failures
+       45 and 49).
+     - every row of ac, ota_ol, noise and loop at all 24 crossings of the
+       study; op_* rows at every corner.
+   * - minor
+     - The op_* rows of ac, ota_ol, noise and loop were refused as unit
+       slips in a one-corner run; cm5mv was not in the crossings study and
+       reached 55.4 and 35.4 mV at two sf crossings at 70 C; ``make tt``
+       stopped at the first bench that missed.
+     - low
+     - as_printed for settle_mv in those benches and for cm_dev_mv in
+       cm5mv; the CM balance of case 27 brings cm5mv to 24.0 and 16.7 mV
+       at the two crossings (failure 40); ``make tt`` runs every bench and
+       ends with the misses and signoff/pending.
+     - rows op_*, cm_5mv; cm5mv at every crossing of the study.

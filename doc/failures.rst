@@ -892,7 +892,7 @@ Fix
 
 Seen
    Failure 32: cm_rest_mc reached 19.8 mV. On the structure of failures 37
-   and 51, 30 samples of the ac bench on the schematics (``signoff sim
+   and 38, 30 samples of the ac bench on the schematics (``signoff sim
    signoff/timbre.toml ac --corner tt --samples 30 --seed 1 --schematic``,
    with the OTA's and CMFB's copy ratios printed in a copy of the bench) put
    the output CM 9.0 mV a sigma from VCM, 25.5 mV at worst.
@@ -1182,3 +1182,24 @@ switches (layout/tmsw.tcl), each with its fix:
   run found 92 (Metal1 necks, Metal2 pads 0.20 um apart): the decks are run
   as signoff runs them.
 
+
+50. The leakage bench read gmin at the cold fast-NMOS crossings
+---------------------------------------------------------------
+
+Seen
+   At the four crossings of fast NMOS, slow PMOS and 0 C the leakage bench
+   printed 0.209 pA (limit 0.1 pA), 0.100 pA of it in the input device's
+   gate, with the quiet well node in place as before it.
+
+Cause
+   Newton, gmin stepping and source stepping fail there, and ngspice's
+   transient operating point takes over. The device gmin of 1 pS stays on
+   the 0.1 V gate in that solution, so the probe reads gmin's current.
+
+Fix
+   The bench sets gmin to 1e-18 S beside abstol 1e-17 and rshunt 1e16.
+   The four crossings still end in the transient operating point, and now
+   read 2.1e-4 to 2.4e-4 pA, as the corners that solve directly do
+   (``signoff sim studies/timbre_crossings.toml leakage --corner
+   fs_lo_cold_bcs,fs_lo_cold_wcs,fs_hi_cold_bcs,fs_hi_cold_wcs``; 8.8e-5 pA
+   at ss_lo_cold and 2.3e-4 pA at ff_lo_hot).
