@@ -10,10 +10,14 @@ electrode reaches its summing node (XP, XN) through Cin of 40 pF, and Cfb of
 400 fF with a pseudo-resistor closes each side from its output, so the
 midband gain is 100 (40 dB) with inversion: OUTP - OUTN is -100 times
 INP - INN. Each pseudo-resistor is three stages of anti-parallel
-thick-oxide PMOS diodes with their wells on the feedback node; the stages
-split a large output swing, so the high-pass corner stays at 0.33 Hz at
-ff_hot and the baseline recovers from the ambulatory ECG standard's
-impulse test at every MOS corner at 37 C. The OTA is a two-stage Miller amplifier
+thick-oxide PMOS diodes. The first stage's well is on the feedback node and
+the later stages' wells on a quiet node (FBCM) that two rppd hold at the
+middle of FBP and FBN, so the stages' middle nodes do not follow the output
+and put no capacitance across Cfb: the passband is flat within 0.05 dB
+from 10 Hz to 1 kHz. The stages split a large output swing, so the
+high-pass corner stays below 0.5 Hz at ff_hot and the baseline recovers
+from the ambulatory ECG standard's impulse test at every MOS corner at
+37 C. The OTA is a two-stage Miller amplifier
 with a weak-inversion thick-oxide PMOS input pair of 800/4 um a side and
 load stacks ten times as long, so the loads add almost nothing to the
 input-referred flicker noise. The pseudo-resistors close the DC loop from
@@ -55,13 +59,13 @@ The blocks and their connections are shown below.
    TM_INJ     |       |----------->|      | INP INN CTP CTN OUTP OUTN ATEST
    TM_MON     +-------+  EN4       +------+
 
-The OTA and the CMFB are drawn (layout/ota.tcl, layout/cmfb.tcl) and every
-bench simulates their extracted netlists; the reference, the capacitor
-network, the switches and their drivers are schematic. tm_ctrl runs as RTL
+All five analog blocks are drawn by Magic Tcl scripts in layout/ (ota,
+cmfb, bias, capnet, tmsw), and every bench simulates their extracted
+netlists. tm_ctrl runs as RTL
 through ngspice's d_cosim in the transient benches and is placed and routed
 by the kit's stock OpenROAD flow (flow/run_flow.sh). A Verilog-A model of
 the channel (model/timbre_channel.va) is fitted at each corner to the
-transistor benches and carries the long records.
+block benches of the same corner and carries the long records.
 
 2. Ports
 --------

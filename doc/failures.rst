@@ -1203,3 +1203,23 @@ Fix
    (``signoff sim studies/timbre_crossings.toml leakage --corner
    fs_lo_cold_bcs,fs_lo_cold_wcs,fs_hi_cold_bcs,fs_hi_cold_wcs``; 8.8e-5 pA
    at ss_lo_cold and 2.3e-4 pA at ff_lo_hot).
+
+51. The normal-mode solve at femtoampere tolerance
+--------------------------------------------------
+
+Seen
+   With the operating point taken from the end of a power-up transient,
+   settle_op.ctl with abstol 1e-15 (vntol 0.5 mV) found no operating
+   point at tt and ss_cold; ff_hot solved (``signoff sim
+   signoff/timbre.toml ac --corner tt,ss_cold,ff_hot``).
+
+Cause
+   Not analysed beyond what benches/inc/normal.inc gives for its vntol:
+   at 27 C and below the midpoints and the summing nodes are held by
+   femtosiemens, and the input devices' gate currents carry rounding noise
+   near 2e-18 A.
+
+Fix
+   None. abstol stays 100 pA, which is the third attempt after failure
+   25's two; the solved point is the leakage balance that settle_mv
+   prints, and the item stays in signoff/pending.

@@ -48,8 +48,8 @@ macro. What is still open is listed in signoff/pending.
 | file | block |
 |---|---|
 | ip/bias.spice, layout/bias.tcl | beta multiplier on rppd, start-up branch, 1 uA outputs, two channel-2 outputs gated by CH2_ON |
-| ip/ota.spice, layout/ota.tcl | two-stage Miller OTA, hv PMOS pair, long stacked NMOS loads, followers |
-| ip/cmfb.spice, layout/cmfb.tcl | DDA CMFB with sense followers, degenerated PMOS pairs in a common-centroid quad, high-CM detector (VPU) |
+| ip/ota.spice, layout/ota.tcl | two-stage Miller OTA, hv PMOS pair, long stacked NMOS loads, a pair replica under the loads' bias copy, followers |
+| ip/cmfb.spice, layout/cmfb.tcl | DDA CMFB with sense followers, degenerated PMOS pairs in a common-centroid quad, a 1:1 cascoded REF copy into VCMFB, high-CM detector (VPU) |
 | ip/capnet.spice, layout/capnet.tcl | Cin, Cfb, Ctest in one common-centroid array, three-stage pseudo-resistors with their later stages in wells on a quiet node between FBP and FBN, settle switches (netlist typed out by ip/capnet_gen.tcl) |
 | ip/tmsw.spice, layout/tmsw.tcl | test-mode transmission gates and their drivers |
 | ip/timbre_afe.spice | the top: wires the leaves |
