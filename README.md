@@ -169,7 +169,7 @@ capacitor network (model_midband), one Cin unit left off side P
 - `make pictures` writes the layout pictures doc/NAME.png of the drawn
   cells; `make datasheet` writes the datasheet's figures table
   (doc/figures.rst, doc/datasheet_table.tcl) and its curves (doc/gain.png,
-  noise.png, ecg.png, doc/curves.gp) from the last run of
+  passband.png, noise.png, ecg.png, doc/curves.gp) from the last run of
   signoff/timbre.toml, and needs gnuplot.
 
 The project needs the machine's `signoff` command (read `signoff help`);
