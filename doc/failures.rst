@@ -1223,3 +1223,51 @@ Fix
    None. abstol stays 100 pA, which is the third attempt after failure
    25's two; the solved point is the leakage balance that settle_mv
    prints, and the item stays in signoff/pending.
+
+52. The loop bench's power-up stalled at ss, 1.32 V, 0 C
+--------------------------------------------------------
+
+Seen
+   In ``make crossings`` the loop bench stopped with "Timestep too small;
+   time = 0.000224766 ... trouble with node vdd" in the power-up transient
+   of benches/inc/settle_op.ctl at ss_hi_cold (slow MOS, 1.32 V, 0 C), so
+   pm_dm, pm_cm and op_loop were not measured there. The other 23
+   crossings and the three CI corners ran.
+
+Cause
+   The transient allowed 10 us steps across a ramp of 1.32 V in 1 ms; the
+   same run with 100 iterations a time point (itl4) stalled at the same
+   point.
+
+Fix
+   The power-up transient takes steps of at most 2 us. A copy of the run
+   with that step gave pm_dm 90.58 deg, pm_cm 60.79 deg and settle_mv
+   3.18 mV at ss_hi_cold; a 2 ms ramp with 10 us steps also ran (pm_cm
+   60.79 deg, settle_mv 3.02 mV) and was not kept, since it changes every
+   deck's ramp.
+
+53. The cm5mv bench found no first time point at ss, 1.08 V, 0 C
+----------------------------------------------------------------
+
+Seen
+   In ``make crossings`` the cm5mv bench stopped with "Timestep too small;
+   initial timepoint: trouble with node vdd" at ss_lo_cold (slow MOS,
+   1.08 V, 0 C), so cm_5mv was not measured there.
+
+Cause
+   The bench solved the reset state in DC from nodesets
+   (benches/inc/reset_op.inc). Newton, gmin and source stepping failed,
+   and the transient operating point that ngspice fell back on was no
+   solution from which the first time step could leave.
+
+Fix
+   The bench starts from the normal-mode operating point that
+   benches/inc/settle_op.ctl solves from a power-up, as the AC benches do,
+   and then runs its record with the supply held at {vdd}; ngspice's
+   reset drops the solve's options, so the deck gives them again before
+   the record. ``signoff sim studies/timbre_crossings.toml cm5mv --corner
+   ss_lo_cold`` then gives cm_5mv 3.29 mV and settle_mv 2.91 mV, and tt
+   gives 1.29 mV. A first try powered the macro up inside the record, with
+   SETTLE held for 3 ms, and was dropped: the pseudo-resistors' midpoints
+   start at 0 V and take seconds to settle, which put the output CM 16.2 mV
+   off at tt, against 1.29 mV from the solved start.

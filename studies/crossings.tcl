@@ -21,13 +21,13 @@ foreach skew {sf fs} {
         }
     }
 }
-lappend corners sf_lo_hot_rbcs_cwcs
+lappend corners sf_lo_hot_rbcs_cwcs sf_hi_hot_rwcs_cbcs
 
 # Rows that the configuration holds at typical alone are printed by signoff
 # sim at every corner it is given; the record lists them apart. The ECG
 # records' rows are judged here, since the study runs them to show that
 # power-up and reset work at every corner.
-set typical_only {pr_corner supply noise_tt}
+set typical_only {pr_corner supply noise_tt flatness_1hz}
 
 if {[llength $argv] != 2} {
     puts stderr "usage: crossings.tcl CONFIG OUTPUT.rst"
@@ -112,7 +112,8 @@ array set process_text {ss "slow MOS" ff "fast MOS" sf "slow NMOS, fast PMOS" fs
 array set supply_text {lo "1.08 V" hi "1.32 V"}
 array set heat_text {cold "0 C" hot "70 C"}
 array set passives_text {bcs "fast passives (bcs)" wcs "slow passives (wcs)"
-                         rbcs_cwcs "fast resistors, slow capacitors"}
+                         rbcs_cwcs "fast resistors, slow capacitors"
+                         rwcs_cbcs "slow resistors, fast capacitors"}
 foreach name [concat $corners $powerup_corners] {
     switch -regexp -matchvar parts -- $name {
         {^(ss|ff)_(lo|hi)_(cold|hot)$} {
