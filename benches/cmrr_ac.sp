@@ -35,9 +35,16 @@ let cm_rest_mv = 1000 * abs((v(outp) + v(outn)) / 2 - v(vcm))
 echo "cm_rest_mv = $&cm_rest_mv"
 
 * differential gain at 50 Hz
+* Each ac solves the operating point again, and a failed solve lets the
+* analysis run on whatever source step it stopped at (a 0.42 V supply in
+* one sample), so a differential gain away from 40 dB stops the bench.
 ac lin 1 50 50
 let dm_gain_db = db(mag(v(outp) - v(outn)))
 echo "dm_gain_db = $&dm_gain_db"
+if dm_gain_db < 39 or dm_gain_db > 41
+  echo "cmrr_ac: differential gain off 40 dB, the analysis' operating point failed"
+  quit 1
+end
 set dm_db = $&dm_gain_db
 
 * common mode to differential at 50 Hz; the differential figure is carried

@@ -1271,3 +1271,25 @@ Fix
    SETTLE held for 3 ms, and was dropped: the pseudo-resistors' midpoints
    start at 0 V and take seconds to settle, which put the output CM 16.2 mV
    off at tt, against 1.29 mV from the solved start.
+
+54. The normal-mode solve over 300 mismatch samples
+---------------------------------------------------
+
+Seen
+   ``make mismatch`` (300 samples at tt, seed 1) found no normal-mode
+   operating point in 18 samples of the ac bench and 10 of cmrr_ac, and
+   10 further cmrr_ac samples printed a CMRR near 0 dB. In sample 10013
+   the solve of benches/inc/settle_op.ctl converged, and the operating
+   point that the first ac analysis solves again stopped in source
+   stepping with the supply at 0.42 V; the analysis then ran there.
+
+Cause
+   Every ac analysis solves its operating point again from the nodesets,
+   and a failed solve lets it run. Why the solve fails in about one sample
+   in fifteen, where the same nodesets serve the others, is not analysed.
+
+Fix
+   benches/cmrr_ac.sp stops with no figure when its differential gain is
+   off 40 dB by more than 1 dB, so a failed solve cannot print a CMRR. The
+   failed solves themselves are not mended and stay in signoff/pending
+   (mismatch_300) with the record's figures.

@@ -9,7 +9,7 @@
 * power-up, 2 ms of settle state after the ramp; the 1 us step of the tran
 * line makes the first time point 0.1 us, as a 1 us first point failed in
 * one mismatch sample at tt
-tran 1u 3m 0 10u uic
+tran 1u 3m 0 2u uic
 let last = length(time) - 1
 let ns_xp = v(xdut.fbp)[last]
 let ns_xn = v(xdut.fbn)[last]
