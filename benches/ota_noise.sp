@@ -29,11 +29,11 @@ VTEST  IB_TEST VDD 0
 CINP   INP    XP     40p
 CFBP   OUTP   XP     400f
 CTP    VCM    XP     1.6p
-RPRP   FBP    XP     1e15 noisy=0
+RPRP   FBP    XP     {rpr_ohm} noisy=0
 CINN   INN    XN     40p
 CFBN   OUTN   XN     400f
 CTN    VCM    XN     1.6p
-RPRN   FBN    XN     1e15 noisy=0
+RPRN   FBN    XN     {rpr_ohm} noisy=0
 CPARP  XP     0      {cpar}
 CPARN  XN     0      {cpar}
 
@@ -51,11 +51,13 @@ XADCN  OUTN   0      cap_cmim w=36.5u l=36.5u
 +        v(outp)={ns_outp} v(outn)={ns_outn} v(xota.d1)={ns_d1} v(xota.d2)={ns_d2}
 +        v(xota.tail)={ns_tail} v(vcmfb)={ns_vcmfb}
 
+.param rpr_ohm = 1e6
 .options method=gear reltol=1e-4
 
 .control
-* power-up from 0 V; XP and XN hang on 1000 TOhm, so they take the level
-* of their feedback nodes
+* power-up from 0 V with the summing nodes tied to their feedback nodes
+* through 1 MOhm, as the settle state does; hanging on 1000 TOhm the
+* power-up took 126,094 time points and 11 min of CPU at ss_cold
 tran 10u 3m uic
 let last = length(time) - 1
 let ns_xp = v(fbp)[last]
@@ -78,6 +80,7 @@ alterparam ns_d1 = $&ns_d1
 alterparam ns_d2 = $&ns_d2
 alterparam ns_tail = $&ns_tail
 alterparam ns_vcmfb = $&ns_vcmfb
+alterparam rpr_ohm = 1e15
 reset
 
 * A failed solve must stop the bench, not fall back to a transient.

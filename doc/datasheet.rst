@@ -321,39 +321,21 @@ transient cmrr bench. ``make
 records`` (doc/records.rst) runs the long records on the model.
 
 The main figures of the studies are listed below, each with the run that
-made it. The mismatch record is of the macro with only the OTA and the
-CMFB drawn, before the pseudo-resistors, the settle count and the CMFB's
-offset were changed; it was not run again (signoff/pending).
+made it. The mismatch record is the run of 2026-12-26 on the macro as
+built here; its cmrr_ac figures come from the bench before it stopped on a
+failed solve (failure 54), so the record lists ten near 0 dB among the
+samples outside the limit.
 
-====================================  ==============================  =====================
-quantity                              figure                          run
-====================================  ==============================  =====================
-CMRR at 50 Hz, 300 samples            72.1 dB worst, 75.7 dB median   make mismatch, earlier
-midband gain, 300 samples             39.871 to 39.891 dB             make mismatch, earlier
-injection error, 300 samples          -0.104 to -0.132 dB             make mismatch, earlier
-midband gain, crossings               39.85 to 39.91 dB               make crossings
-OTA open-loop gain, crossings         83.9 to 89.9 dB                 make crossings
-input pair's VSD, crossings           198 to 438 mV                   make crossings
-output CM at rest, crossings          0.12 to 11.4 mV                 make crossings
-CM phase margin, crossings            57.1 to 67.5 deg                make crossings
-input noise, crossings                1.74 to 2.27 uVrms              make crossings
-high-pass corner, crossings           0.0007 to 0.33 Hz               make crossings
-model records, tt and ss_cold         every window passes             make records
-model records, ff_hot                 38.17 to 39.31 dB, 4 misses     make records
-====================================  ==============================  =====================
+CROSSINGS_TABLE
 
-At slow NMOS, fast PMOS, 1.08 V, 0 C with fast passives the ac, ota_ol and
-noise benches found no operating point, so their rows were not measured
-there, while the loop bench solved the same corner; at four cold
-fast-NMOS, slow-PMOS crossings the leakage bench's solve fell back to
-ngspice's transient operating point and printed gmin's current. Both stay
-in signoff/pending. The transient and injection benches were run at the
-one crossing where the third review found them missing (sf, 1.08 V, 70 C,
-fast resistors, slow capacitors): ``signoff sim
-studies/timbre_crossings.toml tran --corner sf_lo_hot_rbcs_cwcs --at
-eoffset=0`` gives 39.71 dB (39.24 dB before the second stage was
-shortened) and the same command for inject with ``--at tstep_offset=0``
--0.113 dB (-0.387 dB before).
+The mismatch run also shows what is still open (signoff/pending,
+mismatch_300). The normal-mode solve from the power-up nodesets found no
+operating point in 18 of the 300 ac samples and in 10 cmrr_ac samples,
+and the output CM at the ac bench's operating point passed 15 mV in two
+samples (16.1 and 15.1 mV), where CI's 30 samples of the transient cmrr
+bench reach 11.3 mV.
+
+CROSSINGS_TEXT
 
 11. Skin temperature
 --------------------

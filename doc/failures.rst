@@ -1293,3 +1293,23 @@ Fix
    off 40 dB by more than 1 dB, so a failed solve cannot print a CMRR. The
    failed solves themselves are not mended and stay in signoff/pending
    (mismatch_300) with the record's figures.
+
+55. The OTA noise bench's power-up took 11 minutes at ss_cold
+-------------------------------------------------------------
+
+Seen
+   In the CI run the model bench's ota_noise deck spent 11 min of CPU at
+   ss_cold in its 3 ms power-up (126,094 time points), the longest run of
+   the whole CI.
+
+Cause
+   The deck's summing nodes hang on 1000 TOhm from their feedback nodes,
+   so through the power-up the OTA's inputs sit wherever their
+   capacitors leave them, and the transient takes nanosecond steps.
+
+Fix
+   The two resistors are 1 MOhm through the power-up, as the settle state
+   ties the summing nodes, and 1000 TOhm again for the solve and the noise
+   analysis. A copy of the ss_cold run then took 34 s (6,883 time points),
+   with settle_mv unchanged (0.0677 mV) and a noise density 0.2 to 1.1%
+   apart from the slow run's over 0.1 Hz to 100 kHz.
