@@ -12,9 +12,12 @@ timbre-exg entering and leaving short mode with electrode offset
 * after each fall of EN4 to the next change or the end.
 
 .param t_period = {1 / 32768}
-.param t_release = 200u
-.param t_clk = 210u
-.param t_enter = 1m
+* a 2 ms reset: at ss_cold the operating point is found only by ngspice's
+* transient fallback, which left XP 0.52 V above FBP, and the settle
+* switch, weak at that VDS, took 200 us to bring it only to 224 mV
+.param t_release = 2m
+.param t_clk = 2.01m
+.param t_enter = 3m
 .param t_enter_end = {t_enter + 1030 * t_period}
 .param t_leave = {t_enter_end + 3m}
 .param t_leave_end = {t_leave + 1030 * t_period}

@@ -43,7 +43,7 @@ BIND   IND     0  v = v(elp) - v(eln) - eoffset
 .csparam corr_to = 200m
 
 .control
-tran 50u 200m
+tran 1u 200m 0 50u
 let tsettle = 235u
 .include $ROOT/benches/inc/settle_read.ctl
 .include $ROOT/benches/inc/correlate.ctl

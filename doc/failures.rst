@@ -1313,3 +1313,43 @@ Fix
    analysis. A copy of the ss_cold run then took 34 s (6,883 time points),
    with settle_mv unchanged (0.0677 mV) and a noise density 0.2 to 1.1%
    apart from the slow run's over 0.1 Hz to 100 kHz.
+
+56. First time points of the tran and ECG benches
+-------------------------------------------------
+
+Seen
+   In the CI run the tran bench stopped with "Timestep too small; time =
+   5e-07" at ss_cold (rows function and op_tran not measured there), and
+   ecg_fast with "Timestep too small; initial timepoint" at tt, where ecg
+   ran; the benches had run on the blocks before the quiet well node and
+   the CM balance were merged.
+
+Cause
+   Not analysed beyond the first time step: both tran lines gave a step
+   argument of 50 us and 0.5 ms, which sets the first time point, as in
+   failure 49.
+
+Fix
+   The tran lines give 1 us as the step and keep their maximum steps (50 us
+   and 0.5 ms). ``signoff sim signoff/timbre.toml tran --corner ss_cold
+   --at eoffset=0`` then gives 39.94 dB and settle_mv 0.39 mV, and
+   ``signoff sim signoff/timbre.toml ecg_fast ecg --corner tt`` 39.937 and
+   39.929 dB.
+
+57. The short-mode bench's reset was too short at ss_cold
+---------------------------------------------------------
+
+Seen
+   In the CI run op_shortmode read 223.9 mV at ss_cold (limit 5 mV) at the
+   end of the 200 us reset; short_enter and short_leave were met.
+
+Cause
+   The operating point is found at ss_cold only by ngspice's transient
+   fallback, which left XP 0.52 V above FBP, and the settle switch, weak at
+   that VDS, had brought it only to 224 mV by the end of the reset.
+
+Fix
+   The reset lasts 2 ms, with CLK from 2.01 ms and short mode entered at
+   3 ms; every CLK edge count is unchanged. ``signoff sim
+   signoff/timbre.toml shortmode --corner ss_cold,tt`` then gives
+   settle_mv 0.0013 mV and short_enter and short_leave 3.21 and 3.23 mV.

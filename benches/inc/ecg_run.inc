@@ -49,7 +49,7 @@ BXX    XX      0  v = v(vind) * v(vind)
 .csparam fit_to = 1.2
 
 .control
-tran 0.5m 1.2 0 0.5m uic
+tran 1u 1.2 0 0.5m uic
 let tsettle = 2.035m
 .include $ROOT/benches/inc/settle_read.ctl
 meas tran sy  integ v(voutd) from=$&fit_from to=$&fit_to
