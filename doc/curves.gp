@@ -32,7 +32,7 @@ set output out.'/passband.png'
 set xrange [0.1:1e4]
 set yrange [39.4:40.1]
 set ylabel "OUTP - OUTN over INP - INN (dB)"
-set key bottom center
+set key at 300, 39.72 center
 plot spec.'/ac/tt/ac_gain.dat'      using 1:2 with lines lw 2 title "tt, 1.2 V, 27 C", \
      spec.'/ac/ff_hot/ac_gain.dat'  using 1:2 with lines lw 2 title "ff, 1.32 V, 70 C", \
      39.5 with lines dt 2 lc rgb "black" title "specification's least gain"

@@ -268,9 +268,9 @@ logic's is the routed die of flow/run_flow.sh.
 =========  ==============  ===============================================
 cell       area            source
 =========  ==============  ===============================================
-capnet     111,640 um2     drawn, 318.8 by 350.2 um, 272 MIM units
-ota        31,883 um2      drawn, 252.8 by 126.6 um
-cmfb       6,969 um2       drawn, 132.3 by 52.7 um
+capnet     112,880 um2     drawn, 272 MIM units, two rppd
+ota        35,404 um2      drawn
+cmfb       7,262 um2       drawn
 bias       5,326 um2       drawn, 71.3 by 74.7 um
 tmsw       2,883 um2       drawn, 85 by 34 um
 tm_ctrl    10,205 um2      routed die; 2,123 um2 of cells
@@ -326,7 +326,27 @@ built here; its cmrr_ac figures come from the bench before it stopped on a
 failed solve (failure 54), so the record lists ten near 0 dB among the
 samples outside the limit.
 
-CROSSINGS_TABLE
+====================================  ==============================  =====================
+quantity                              figure                          run
+====================================  ==============================  =====================
+CMRR at 50 Hz, 280 valid samples      69.0 dB worst, 75.2 dB median   make mismatch
+midband gain, 283 samples             39.920 to 39.941 dB             make mismatch
+injection error, 300 samples          -0.052 to -0.077 dB             make mismatch
+output CM at rest, 282 samples        3.36 mV median, 16.1 mV worst   make mismatch
+midband gain, crossings               39.898 to 39.952 dB             make crossings
+OTA open-loop gain, crossings         84.1 to 89.9 dB                 make crossings
+input pair's VSD, crossings           200 to 437 mV                   make crossings
+output CM at rest, crossings          0.61 to 5.71 mV                 make crossings
+CM phase margin, 23 crossings         53.4 to 66.0 deg                make crossings
+input noise, crossings                1.75 to 2.32 uVrms              make crossings
+high-pass corner, crossings           0.0004 to 0.204 Hz              make crossings
+flatness at 10 and 100 Hz, crossings  0.0024 to 0.0124 dB             make crossings
+ECG records, 29 corners               39.88 to 39.96 dB               make crossings
+power-up output CM, 29 corners        0.03 to 5.71 mV                 make crossings
+leakage into a summing node           2.4e-4 pA worst                 make crossings
+model records, tt and ss_cold         every window passes             make records
+model records, ff_hot                 38.17 to 39.31 dB, 4 misses     make records
+====================================  ==============================  =====================
 
 The mismatch run also shows what is still open (signoff/pending,
 mismatch_300). The normal-mode solve from the power-up nodesets found no
@@ -335,7 +355,25 @@ and the output CM at the ac bench's operating point passed 15 mV in two
 samples (16.1 and 15.1 mV), where CI's 30 samples of the transient cmrr
 bench reach 11.3 mV.
 
-CROSSINGS_TEXT
+The crossings record (doc/crossings.rst, ``make crossings`` of
+2026-12-26) has three gaps, each mended afterwards and shown by a run of
+one bench at the corner concerned. The loop bench's power-up stalled at
+ss_hi_cold (failure 52); ``signoff sim studies/timbre_crossings.toml loop
+--corner ss_hi_cold`` then gave pm_cm 60.8 deg. The cm5mv bench found no
+first time point at ss_lo_cold, and started from an unsettled reset state
+at the others, which put the output CM up to 33.2 mV from VCM at
+sf_hi_hot_bcs (failure 53); from the operating point solved after a
+power-up it gives 19.9, 14.1 and 15.6 mV at sf_hi_hot_bcs, sf_hi_cold_bcs and
+sf_lo_hot_bcs (``signoff sim studies/timbre_crossings.toml cm5mv --corner
+sf_hi_hot_bcs,sf_hi_cold_bcs,sf_lo_hot_bcs``), 3.3 mV at ss_lo_cold and
+15.7 mV at sf_lo_hot_rbcs_cwcs. flatness_1hz, which the configuration holds
+at tt alone, is listed there among the rows judged at every crossing
+(-0.164 dB at ff_lo_hot, where the high-pass corner is 0.20 Hz); the study
+now lists it with the typical-only rows. The crossing of slow resistors
+and fast capacitors at sf, 1.32 V, 70 C joined the study after that run:
+``signoff sim studies/timbre_crossings.toml cm5mv ac --corner
+sf_hi_hot_rwcs_cbcs`` gives cm_5mv 11.8 mV, cm_rest 1.74 mV, gain
+39.911 dB and a high-pass corner of 0.13 Hz.
 
 11. Skin temperature
 --------------------
@@ -344,10 +382,9 @@ An ambulatory patch works near 37 C. signoff/timbre_37c.toml runs the
 impulse test of the ambulatory ECG standard (3 mV for 100 ms, then at most
 0.1 mV of baseline displacement and 0.3 mV/s of slope, input-referred) on
 the extracted macro at the kit's five MOS corners, 1.2 V and 37 C. In the CI
-run of 2026-12-25 the displacement row was met at every corner, while the
-slope reached 0.332 mV/s at fs and the bench's own check of the pulse
-height, read through the nominal gain of 100, 2.892 mV at ff against 2.9
-to 3.1 mV. Both misses are on signoff/pending; before the capacitor network
-was drawn and the CMFB and the OTA's second stage were changed, the same
-bench gave a slope of 0.09 to 0.13 mV/s and heights of 2.91 to 2.94 mV.
-
+run of 2026-12-26 every row was met: the displacement was at most
+0.046 mV (ff), the slope at most 0.0035 mV/s (ss) and the pulse height
+2.968 to 2.975 mV. Before the
+pseudo-resistors' later stages moved to the quiet well node, the slope
+reached 0.332 mV/s at fs and the pulse height 2.892 mV at ff, both caused
+by the passband shelf of failure 33.

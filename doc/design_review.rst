@@ -389,7 +389,9 @@ them; the rows' figures are in doc/figures.rst.
        stopped at the first bench that missed.
      - low
      - as_printed for settle_mv in those benches and for cm_dev_mv in
-       cm5mv; the CM balance of case 27 brings cm5mv to 24.0 and 16.7 mV
-       at the two crossings (failure 40); ``make tt`` runs every bench and
-       ends with the misses and signoff/pending.
+       cm5mv; the CM balance of case 27 (failure 40) and a start from the
+       operating point solved after a power-up (failure 53) bring cm5mv to
+       15.7 and 11.8 mV at the two crossings and at most 19.9 mV at the sf
+       crossings; ``make tt`` runs every bench and ends with the misses and
+       signoff/pending.
      - rows op_*, cm_5mv; cm5mv at every crossing of the study.

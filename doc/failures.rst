@@ -1252,7 +1252,10 @@ Fix
 Seen
    In ``make crossings`` the cm5mv bench stopped with "Timestep too small;
    initial timepoint: trouble with node vdd" at ss_lo_cold (slow MOS,
-   1.08 V, 0 C), so cm_5mv was not measured there.
+   1.08 V, 0 C), so cm_5mv was not measured there. At the other crossings
+   the bench started from the reset state's nodesets and reached 33.2 mV
+   at sf_hi_hot_bcs and 30.7 mV at sf_hi_cold_bcs (limit 30 mV); the row's
+   verdict in the record showed only the corner that gave no value.
 
 Cause
    The bench solved the reset state in DC from nodesets
@@ -1270,7 +1273,9 @@ Fix
    gives 1.29 mV. A first try powered the macro up inside the record, with
    SETTLE held for 3 ms, and was dropped: the pseudo-resistors' midpoints
    start at 0 V and take seconds to settle, which put the output CM 16.2 mV
-   off at tt, against 1.29 mV from the solved start.
+   off at tt, against 1.29 mV from the solved start. From the solved
+   start sf_hi_hot_bcs, sf_hi_cold_bcs and sf_lo_hot_bcs give 19.9, 14.1
+   and 15.6 mV.
 
 54. The normal-mode solve over 300 mismatch samples
 ---------------------------------------------------

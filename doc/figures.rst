@@ -1,4 +1,4 @@
-The figures below are from signoff run signoff/timbre.toml of 2026-12-25. Least and greatest are taken over
+The figures below are from signoff run signoff/timbre.toml of 2026-12-26 (CI run on a clean clone). Least and greatest are taken over
 the corners, the values of each row's sweep and, where a row has them,
 its mismatch samples. Typical is the value at tt, or the median over
 tt's sweep or samples. Extracted means every analog block from its
@@ -18,51 +18,51 @@ by doc/datasheet_table.tcl.
      - source
    * - gain
      - min 39.5, max 40.5
-     - 39.85
-     - 39.89
-     - 39.91
+     - 39.90
+     - 39.93
+     - 39.95
      - dB
      - extracted
    * - ota_gain
      - min 75
-     - 84.69
-     - 87.51
-     - 89.45
+     - 84.77
+     - 87.53
+     - 89.46
      - dB
      - extracted
    * - noise
      - max 4
-     - 1.839
-     - 1.901
-     - 2.306
+     - 1.840
+     - 1.917
+     - 2.387
      - uVrms
      - extracted
    * - bandwidth
      - min 1000
-     - 32159
-     - 38532
-     - 46142
+     - 31696
+     - 38168
+     - 45829
      - Hz
      - extracted
    * - cmrr
      - min 60
-     - 73.79
-     - 75.66
-     - 77.15
+     - 74.23
+     - 75.48
+     - 79.06
      - dB
      - extracted
    * - pm_dm
      - min 55
-     - 90.77
-     - 90.86
-     - 90.91
+     - 90.56
+     - 90.64
+     - 90.70
      - deg
      - extracted
    * - pm_cm
      - min 45
-     - 57.51
-     - 62.76
-     - 67.17
+     - 53.30
+     - 60.21
+     - 65.77
      - deg
      - extracted
    * - startup
@@ -74,37 +74,37 @@ by doc/datasheet_table.tcl.
      - schematic
    * - supply
      - max 56
-     - 33.24
-     - 33.24
-     - 33.24
+     - 35.44
+     - 35.44
+     - 35.44
      - uA
      - extracted
    * - inject
      - min -0.3, max 0.3
-     - -0.1301
-     - -0.09667
-     - -0.08120
+     - -0.09063
+     - -0.06531
+     - -0.05145
      - dB
      - extracted
    * - function
      - min 39.5, max 40.5
-     - 39.61
-     - 39.83
-     - 39.91
+     - 39.89
+     - 39.93
+     - 39.94
      - dB
      - extracted
    * - function_tt
      - min 39.5, max 40.5
-     - 39.81
-     - 39.81
-     - 39.81
+     - 39.93
+     - 39.93
+     - 39.93
      - dB
      - extracted
    * - model_gain
      - min -0.2, max 0.2
-     - 0.04653
-     - 0.05845
-     - 0.08072
+     - 0.008599
+     - 0.01976
+     - 0.03019
      - dB
      - model, fitted to the extracted core
    * - logic_bench
@@ -137,30 +137,30 @@ by doc/datasheet_table.tcl.
      - routed logic, OpenSTA
    * - hp_70c (stretch)
      - max 1
-     - 0.06739
-     - 0.1445
-     - 0.3369
+     - 0.03045
+     - 0.08043
+     - 0.2121
      - Hz
      - extracted
    * - noise_tt (stretch)
      - max 3
-     - 1.901
-     - 1.901
-     - 1.901
+     - 1.917
+     - 1.917
+     - 1.917
      - uVrms
      - extracted
    * - leakage
      - max 0.1
-     - 8.48e-05
+     - 8.8e-05
      - 0.000105
      - 0.000232
      - pA
      - schematic
    * - pr_corner
      - max 0.05
-     - 0.01106
-     - 0.01106
-     - 0.01106
+     - 0.01038
+     - 0.01038
+     - 0.01038
      - Hz
      - schematic
    * - bias_current
@@ -172,58 +172,79 @@ by doc/datasheet_table.tcl.
      - schematic
    * - hp
      - max 0.5
-     - 0.000657
-     - 0.006929
-     - 0.3369
+     - 0.000433
+     - 0.004462
+     - 0.2121
      - Hz
+     - extracted
+   * - flatness_10hz
+     - min -0.05, max 0.05
+     - 0.007670
+     - 0.009740
+     - 0.01251
+     - dB
+     - extracted
+   * - flatness_100hz
+     - min -0.05, max 0.05
+     - 0.001780
+     - 0.005250
+     - 0.006780
+     - dB
+     - extracted
+   * - flatness_1hz
+     - min -0.05, max 0.05
+     - 0.009340
+     - 0.009340
+     - 0.009340
+     - dB
      - extracted
    * - pair_vsd
      - min 150
-     - 260.1
-     - 330.2
-     - 361.7
+     - 264.0
+     - 331.9
+     - 362.6
      - mV
      - extracted
    * - cm_5mv
      - max 30
-     - 8.038
-     - 10.31
-     - 20.58
+     - 1.288
+     - 1.288
+     - 9.017
      - mV
      - extracted
    * - cm_rest
      - max 15
-     - 1.715
-     - 2.775
-     - 12.20
+     - 0.1218
+     - 0.1218
+     - 5.657
      - mV
      - extracted
    * - cm_rest_mc
      - max 15
-     - 2.156
-     - 5.804
-     - 19.78
+     - 0.03523
+     - 3.774
+     - 11.30
      - mV
      - extracted
    * - overload_gain
      - min 39.5, max 40.5
-     - 39.68
-     - 39.88
-     - 39.91
+     - 39.90
+     - 39.92
+     - 39.94
      - dB
      - extracted
    * - overload_cm
      - max 30
-     - 1.954
-     - 2.969
-     - 12.49
+     - 0.2967
+     - 0.2967
+     - 5.894
      - mV
      - extracted
    * - offset_gain
      - min 39.5, max 40.5
-     - 39.61
-     - 39.82
-     - 39.92
+     - 39.89
+     - 39.93
+     - 39.94
      - dB
      - extracted
    * - cm_step
@@ -235,37 +256,44 @@ by doc/datasheet_table.tcl.
      - extracted
    * - cm_step_end
      - max 30
-     - 0.6424
-     - 3.153
-     - 14.54
+     - 0.9365
+     - 3.234
+     - 9.179
      - mV
      - extracted
    * - short_enter
      - max 30
-     - 1.861
-     - 2.762
-     - 12.20
+     - 0.1401
+     - 0.1401
+     - 5.656
      - mV
      - extracted
    * - short_leave
      - max 30
-     - 1.885
-     - 2.787
-     - 12.22
+     - 0.1648
+     - 0.1648
+     - 5.682
      - mV
+     - extracted
+   * - function_tt_fast
+     - min 39.5, max 40.5
+     - 39.94
+     - 39.94
+     - 39.94
+     - dB
      - extracted
    * - recover
      - max 30
-     - 1.888
-     - 2.747
-     - 12.19
+     - 0.1516
+     - 0.1516
+     - 5.653
      - mV
      - extracted
    * - inject_rest
      - min -0.3, max 0.3
-     - -0.1301
-     - -0.09678
-     - -0.08120
+     - -0.09063
+     - -0.06531
+     - -0.05144
      - dB
      - extracted
    * - tm_reset
@@ -298,86 +326,86 @@ by doc/datasheet_table.tcl.
      - schematic
    * - op_ac
      - max 5
-     - 0.1098
-     - 0.9487
-     - 3.727
+     - 0.1109
+     - 0.8748
+     - 3.029
      - mV
      - extracted
    * - op_ota_ol
      - max 5
-     - 0.1098
-     - 0.9487
-     - 3.727
+     - 0.1109
+     - 0.8748
+     - 3.029
      - mV
      - extracted
    * - op_noise
      - max 5
-     - 0.1098
-     - 0.9487
-     - 3.727
+     - 0.1109
+     - 0.8748
+     - 3.029
      - mV
      - extracted
    * - op_loop
      - max 5
-     - 0.1087
-     - 0.9977
-     - 3.048
+     - 0.1113
+     - 1.030
+     - 3.049
      - mV
      - extracted
    * - op_tran
      - max 5
-     - 0.09998
-     - 0.1354
-     - 0.3961
+     - 0.1008
+     - 0.1359
+     - 0.3919
      - mV
      - extracted
    * - op_inject
      - max 5
-     - 1.12e-05
-     - 0.001314
-     - 0.09287
+     - 5.25e-05
+     - 0.001082
+     - 0.08993
      - mV
      - extracted
    * - op_supply
      - max 5
-     - 6.07e-06
-     - 0.000765
-     - 0.001445
+     - 1.23e-05
+     - 0.000753
+     - 0.001443
      - mV
      - extracted
    * - op_cm5mv
      - max 5
-     - 0.001984
-     - 0.003484
-     - 0.005743
+     - 0.1095
+     - 0.9590
+     - 3.062
      - mV
      - extracted
    * - op_recover
      - max 5
-     - 0.000498
-     - 0.000855
-     - 0.001512
+     - 0.000499
+     - 0.000844
+     - 0.001446
      - mV
      - extracted
    * - op_overload
      - max 5
-     - 3.77e-05
-     - 9.76e-05
-     - 9.76e-05
+     - 1.1e-05
+     - 9.48e-05
+     - 9.48e-05
      - mV
      - extracted
    * - op_cmstep
      - max 5
-     - 1.22e-05
-     - 0.000795
-     - 0.001438
+     - 3.05e-06
+     - 0.00077
+     - 0.001443
      - mV
      - extracted
    * - op_shortmode
      - max 5
-     - 3.22e-05
-     - 0.003896
-     - 1.444
+     - 1.5e-05
+     - 0.000718
+     - 0.001350
      - mV
      - extracted
    * - model_midband
@@ -389,22 +417,22 @@ by doc/datasheet_table.tcl.
      - model, fitted to the extracted core
    * - model_noise
      - max 4
-     - 1.849
+     - 1.850
      - 1.880
-     - 2.257
+     - 2.233
      - uVrms
      - model, fitted to the extracted core
    * - model_noise_err
      - min -10, max 10
-     - -2.161
-     - -1.067
-     - 0.5008
+     - -6.449
+     - -1.918
+     - 0.5569
      - %
      - model, fitted to the extracted core
    * - op_model
      - max 5
-     - 0.1098
-     - 0.9487
-     - 3.727
+     - 0.1109
+     - 0.8748
+     - 3.029
      - mV
      - extracted

@@ -64,33 +64,32 @@ macro. What is still open is listed in signoff/pending.
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-25 (`.ci/run` on a clean
-clone, `signoff run signoff/timbre.toml`, build/signoff/timbre), with all
-five analog blocks extracted, and is the worst value over the corners tt
-(1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C)
-unless the row says otherwise. Mismatch rows are 30 fixed-seed samples at
-tt. Its verdict is SIGNOFF OPEN: every specification row is met, and the
-one project row that misses, cm_rest_mc, is on signoff/pending.
-doc/datasheet.rst lists every row with its least, typical and greatest
-figure.
+Every figure below is from the CI run of 2026-12-26 (`.ci/run` on a clean
+clone with an empty HOME, `signoff run signoff/timbre.toml`,
+build/signoff/timbre), with all five analog blocks extracted, and is the
+worst value over the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C)
+and ff_hot (ff, 1.32 V, 70 C) unless the row says otherwise. Mismatch rows
+are 30 fixed-seed samples at tt. Its verdict is SIGNOFF PASS: every
+specification row and every project row is met. doc/datasheet.rst lists
+every row with its least, typical and greatest figure.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| gain (peak of the closed-loop gain) | 39.5 to 40.5 dB | 39.85 dB | ff_hot |
-| ota_gain (open loop, CMFB closed) | at least 75 dB | 84.69 dB | ff_hot |
-| noise, 0.5 Hz to 1 kHz | at most 4 uVrms | 2.31 uVrms | ff_hot |
-| noise_tt (stretch) | at most 3 uVrms | 1.90 uVrms | tt |
-| bandwidth (low-pass corner) | at least 1 kHz | 32.2 kHz | ss_cold |
-| hp_70c (stretch) | at most 1 Hz | 0.34 Hz | ff_hot, 70 C |
-| cmrr at 50 Hz | at least 60 dB | 73.8 dB | tt, sample 12 of 30 |
-| pm_dm | at least 55 deg | 90.8 deg | ff_hot |
-| pm_cm | at least 45 deg | 57.5 deg | ff_hot |
+| gain (peak of the closed-loop gain) | 39.5 to 40.5 dB | 39.90 dB | ff_hot |
+| ota_gain (open loop, CMFB closed) | at least 75 dB | 84.77 dB | ff_hot |
+| noise, 0.5 Hz to 1 kHz | at most 4 uVrms | 2.39 uVrms | ff_hot |
+| noise_tt (stretch) | at most 3 uVrms | 1.92 uVrms | tt |
+| bandwidth (low-pass corner) | at least 1 kHz | 31.7 kHz | ss_cold |
+| hp_70c (stretch) | at most 1 Hz | 0.21 Hz | ff_hot, 70 C |
+| cmrr at 50 Hz | at least 60 dB | 74.2 dB | tt, sample 13 of 30 |
+| pm_dm | at least 55 deg | 90.6 deg | ff_hot |
+| pm_cm | at least 45 deg | 53.3 deg | ff_hot |
 | startup (iref 200 us after a 1 us or 1 ms ramp) | 0.5 to 2 uA | 0.81 to 1.30 uA | ss_cold to ff_hot |
-| supply | at most 56 uA | 33.2 uA | tt |
-| inject (gain less 12.04 dB) | within 0.3 dB | -0.13 dB | ff_hot |
-| function (tran, 50 Hz CM interference) | 39.5 to 40.5 dB | 39.61 dB | ff_hot |
-| function_tt (power-up, reset, ECG record) | 39.5 to 40.5 dB | 39.81 dB | tt |
-| model_gain (model from block benches less the macro) | within 0.2 dB | 0.081 dB | ff_hot |
+| supply | at most 56 uA | 35.4 uA | tt |
+| inject (gain less 12.04 dB) | within 0.3 dB | -0.091 dB | ff_hot |
+| function (tran, 50 Hz CM interference) | 39.5 to 40.5 dB | 39.89 dB | ff_hot |
+| function_tt (power-up, reset, ECG record) | 39.5 to 40.5 dB | 39.93 dB | tt |
+| model_gain (model from block benches less the macro) | within 0.2 dB | 0.030 dB | ff_hot |
 | logic_bench (reset test and random bench) | 0 failures | 0 | no corner |
 | logic_setup, logic_hold (routed, slow and fast, 5% derate) | at least 0 ns | 48.71 ns, 0.109 ns | slow, fast |
 | logic_route | 0 violations | 0 | no corner |
@@ -100,44 +99,51 @@ The project's own rows, from the same run:
 | row | limit | figure | where |
 |---|---|---|---|
 | leakage into a summing node | at most 0.1 pA | 2.3e-4 pA | ff_hot |
-| pr_corner (pseudo-resistor with Cfb) | at most 0.05 Hz | 0.011 Hz | tt |
+| pr_corner (pseudo-resistor with Cfb) | at most 0.05 Hz | 0.010 Hz | tt |
 | bias_current | 0.8 to 1.3 uA | 0.808 to 1.288 uA | ss_cold to ff_hot |
-| hp (high-pass corner) | at most 0.5 Hz | 0.34 Hz | ff_hot |
-| pair_vsd (input pair's VSD) | at least 150 mV | 260 mV | ff_hot |
-| cm_5mv (output CM, 5 mV-peak input) | at most 30 mV | 20.6 mV | ff_hot |
-| cm_rest (output CM at rest) | at most 15 mV | 12.2 mV | ff_hot |
-| cm_rest_mc (the same over 30 samples) | at most 15 mV | 19.8 mV, missed, pending | tt, sample 25 |
-| recover (power-up with reset) | at most 30 mV | 12.2 mV | ff_hot |
-| overload_gain (300 mV electrode step, 10 ms reset, 4 edges at 32.768 kHz) | 39.5 to 40.5 dB | 39.68 dB | ff_hot |
-| overload_cm | at most 30 mV | 12.5 mV | ff_hot |
-| offset_gain (tran, 300 mV electrode offset either way) | 39.5 to 40.5 dB | 39.61 dB | ff_hot |
-| cm_step, cm_step_end (100 mV body step) | at most 1 ms, 30 mV | 0 ms, 14.5 mV | all, ff_hot |
-| short_enter, short_leave (150 mV on each electrode, CLK running) | at most 30 mV | 12.2 mV, 12.2 mV | ff_hot |
-| inject_rest (TSTEP 25 mV off VCM) | within 0.3 dB | -0.13 dB | ff_hot |
+| hp (high-pass corner) | at most 0.5 Hz | 0.21 Hz | ff_hot |
+| flatness_10hz, flatness_100hz (gain against 1 kHz) | within 0.05 dB | 0.013 dB, 0.007 dB | ss_cold |
+| flatness_1hz (gain at 1 Hz against 1 kHz) | within 0.05 dB | 0.009 dB | tt |
+| pair_vsd (input pair's VSD) | at least 150 mV | 264 mV | ff_hot |
+| cm_5mv (output CM, 5 mV-peak input) | at most 30 mV | 9.0 mV | ff_hot |
+| cm_rest (output CM at rest) | at most 15 mV | 5.7 mV | ff_hot |
+| cm_rest_mc (the same over 30 samples) | at most 15 mV | 11.3 mV | tt, sample 2 |
+| recover (power-up with reset) | at most 30 mV | 5.7 mV | ff_hot |
+| overload_gain (300 mV electrode step, 10 ms reset, 4 edges at 32.768 kHz) | 39.5 to 40.5 dB | 39.90 dB | ff_hot |
+| overload_cm | at most 30 mV | 5.9 mV | ff_hot |
+| offset_gain (tran, 300 mV electrode offset either way) | 39.5 to 40.5 dB | 39.89 dB | ff_hot |
+| cm_step, cm_step_end (100 mV body step) | at most 1 ms, 30 mV | 0 ms, 9.2 mV | all, ss_cold |
+| short_enter, short_leave (150 mV on each electrode, CLK running) | at most 30 mV | 5.7 mV, 5.7 mV | ff_hot |
+| function_tt_fast (second ECG record, 115 beats a minute) | 39.5 to 40.5 dB | 39.94 dB | tt |
+| inject_rest (TSTEP 25 mV off VCM) | within 0.3 dB | -0.091 dB | ff_hot |
 | atest_cm, atest_bias, ctp_overlap | as in signoff/timbre.toml | 0.500 V, 0.9998 uA, 0 ns | all |
 | tm_reset | 0 failures | 0 | no corner |
-| model_midband, model_noise, model_noise_err | 39.5 to 40.5 dB, 4 uVrms, 10% | 39.93 dB, 2.26 uVrms, -2.2% | ff_hot |
-| op_* (summing nodes where each bench starts) | at most 5 mV | 3.73 mV | ss_cold |
+| model_midband, model_noise, model_noise_err | 39.5 to 40.5 dB, 4 uVrms, 10% | 39.93 dB, 2.23 uVrms, -6.4% | ff_hot |
+| op_* (summing nodes where each bench starts) | at most 5 mV | 3.06 mV | ss_cold |
 
 signoff/timbre_37c.toml runs the ambulatory ECG standard's impulse test
 (3 mV for 100 ms) at the five MOS corners at 1.2 V and 37 C. In the same CI
-run the baseline displacement was met (row impulse_displacement, at most
-0.1 mV), while the slope reached 0.332 mV/s at fs (limit 0.3 mV/s) and the
-bench's own check of the pulse height 2.892 mV at ff (2.9 to 3.1 mV); both
-are on signoff/pending.
+run every row was met (SIGNOFF PASS): baseline displacement at most
+0.046 mV (limit 0.1 mV), slope at most 0.0035 mV/s (limit 0.3 mV/s) and
+the pulse's own height 2.968 to 2.975 mV (2.9 to 3.1 mV).
 
 The drawn cells' own configurations pass DRC with no error, LVS and
-extraction, each with one row on the cell alone: bias 5,326 um2 (reference
-current 0.808 to 1.288 uA), capnet 111,640 um2 (Cin/Cfb 99.95 a side,
-difference 0%), cmfb 6,969 um2 (CM transconductance 12.8 to 13.7 uS), ota
-31,883 um2 (supply 21 to 27 uA row met) and tmsw 2,883 um2 (CTP overlap 0
-ns). The project's rule script (`make rules`) finds no LU.b or wide-metal
+extraction, with their rows on the cell alone (SIGNOFF PASS each): bias
+5,326 um2 (reference current 0.808 to 1.288 uA), capnet 112,880 um2
+(Cin/Cfb of each side, their difference, and the coupling across each Cfb
+at 1, 10 and 100 Hz, at most 2 fF), cmfb 7,262 um2 (CM transconductance),
+ota 35,404 um2 (supply 21 to 27 uA) and tmsw 2,883 um2 (CTP overlap 0 ns).
+The project's rule script (`make rules`) finds no LU.b or wide-metal
 spacing violation in any of them. Six planted faults are caught: the OTA's
 Miller capacitors at a quarter size (pm_cm), the OTA's load rows without
 guard rings (`make rules`), a Ctest unit strapped to the Cfb line in the
 capacitor network (model_midband), one Cin unit left off side P
 (capnet's ratio_diff_pct), both short switches' NMOS gated from en0_bar
 (model_gain) and SETTLE restarted only by a change of SHORT (logic_bench).
+
+signoff/pending holds the normal-mode solve's tolerance (three attempts
+recorded), the 300-sample mismatch study's misses (doc/mismatch.rst) and
+the second channel, which is not built yet.
 
 ## Commands
 
@@ -240,12 +246,27 @@ pulse one inject run took 317 s and one shortmode run 678 s at tt.
 | ecg, ecg_fast | 1 each | 30 s | 16 s |
 | the rest | | 40 s | |
 
-`make signoff` runs the configurations side by side. The whole CI run
-(.ci/run) has not been timed with these benches; before them it took
-1,722 s of wall time on 8 cores, `signoff run signoff/timbre.toml` about
-20 min of it. Outside CI, `make crossings` took 8 min of wall time (55 min
-of CPU) before the power-up benches and cm5mv joined it, and `make
-records` 6 min.
+`make signoff` runs the configurations side by side, each with its log in
+build/signoff_logs/ and its CPU time. The CI run of 2026-12-26 (.ci/run on
+a clean clone, 8 cores, empty HOME) took 1,657 s of wall time, above the
+20 minutes aimed at; the configurations took the times below.
+
+| configuration | CPU (user) | wall |
+|---|---|---|
+| signoff/timbre.toml | 5,161 s | 1,612 s |
+| signoff/timbre_37c.toml | 118 s | 58 s |
+| signoff/ota.toml | 74 s | 80 s |
+| signoff/tmsw.toml | 44 s | 26 s |
+| signoff/capnet.toml | 21 s | 27 s |
+| signoff/bias.toml | 17 s | 16 s |
+| signoff/cmfb.toml | 15 s | 16 s |
+
+Of timbre's 1,612 s, the rows took 440 s and the four planted faults
+1,172 s. Most of the latter is the fault ota_miller_quarter: with its CM
+loop unstable, the loop bench's power-up transient oscillates at every
+corner, about 10 min a run. Outside CI, `make crossings` took about 35 min
+of wall time on 8 cores beside `make mismatch`, which took about 65 min
+(900 runs), and `make records` 6 min.
 
 ## Documents
 
