@@ -1358,3 +1358,26 @@ Fix
    3 ms; every CLK edge count is unchanged. ``signoff sim
    signoff/timbre.toml shortmode --corner ss_cold,tt`` then gives
    settle_mv 0.0013 mV and short_enter and short_leave 3.21 and 3.23 mV.
+
+58. The pair replica follows the differential swing of FBP and FBN
+------------------------------------------------------------------
+
+Seen
+   On reading ip/ota.spice after the CM balance was reworked: the pair
+   replica XMLR1 and XMLR2 is gated from FBP and FBN, which rest at the
+   summing nodes' level but swing with the outputs (0.46 of them at tt
+   with the quiet node's divider). Under a large differential output the
+   replica's source NR follows the lower of the two, so the loads' bias
+   copy, and with it the output CM, moves with the signal. Not measured
+   apart from the other terms of cm5mv (9.0 mV at ff_hot, 19.9 mV at
+   sf_hi_hot_bcs).
+
+Cause
+   The replica takes its gates from the nodes that set the tails' level
+   at rest, not from a node that carries only their common mode.
+
+Fix
+   None yet. Gating both replica devices from the quiet node FBCM, which
+   holds the middle of FBP and FBN and carries no differential signal,
+   would keep the rest level and drop the signal; it needs FBCM as a port
+   of capnet and of the OTA and a redraw of both, and was not done.
