@@ -126,6 +126,11 @@ of RST_N; a pin that changes close to an edge can be taken one edge later.
 - With electrode DC offset present at power-up, hold RST_N until the
   electrodes have settled; the outputs follow whatever of the electrode's
   recovery is left at the release (doc/failures.rst, failure 15).
+- The gain rows hold with 100 mVpp of 50 Hz common-mode interference on
+  both electrodes (row function). The summing nodes follow most of a
+  common-mode swing at the inputs, so larger interference starves the
+  input pair, and at the hot corners the gain falls below the
+  specification's 39.5 dB.
 - Rest TSTEP at VCM within 25 mV from before TM_INJ is asserted until after
   it is released. A 25 mV step on TSTEP then gives a 100 mV differential
   output step (Ctest/Cfb = 4).

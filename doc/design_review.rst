@@ -395,3 +395,10 @@ them; the rows' figures are in doc/figures.rst.
        crossings; ``make tt`` runs every bench and ends with the misses and
        signoff/pending.
      - rows op_*, cm_5mv; cm5mv at every crossing of the study.
+   * - minor
+     - The datasheet gave no level for the 50 Hz common-mode interference
+       that the gain rows hold with; tm_reset's about text named edge 516.
+     - low
+     - Datasheet section 3 states row function's 100 mVpp; the about text
+       names edge 1028.
+     - rows function, tm_reset.

@@ -87,7 +87,7 @@ every row with its least, typical and greatest figure.
 | startup (iref 200 us after a 1 us or 1 ms ramp) | 0.5 to 2 uA | 0.81 to 1.30 uA | ss_cold to ff_hot |
 | supply | at most 56 uA | 35.4 uA | tt |
 | inject (gain less 12.04 dB) | within 0.3 dB | -0.091 dB | ff_hot |
-| function (tran, 50 Hz CM interference) | 39.5 to 40.5 dB | 39.89 dB | ff_hot |
+| function (tran, 100 mVpp of 50 Hz CM interference) | 39.5 to 40.5 dB | 39.89 dB | ff_hot |
 | function_tt (power-up, reset, ECG record) | 39.5 to 40.5 dB | 39.93 dB | tt |
 | model_gain (model from block benches less the macro) | within 0.2 dB | 0.030 dB | ff_hot |
 | logic_bench (reset test and random bench) | 0 failures | 0 | no corner |
